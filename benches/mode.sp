@@ -1,0 +1,31 @@
+* mode: the ring's mode from exact zero state, mismatch off (design review R3; schematic view).
+* Every node starts at 0 V (uic) with VDD and EN already high; HOLD is released at 20 us. The ring
+* must run with one edge: the rising edges of p1, n2, OUTP (one tap a stage, in the order the edge
+* travels), then of their complements n1, p2, OUTN, follow one another at T / (2N), and each stage's
+* OUTP and OUTN are in anti-phase. The run is lengthened until OUTP has 40 rising edges.
+.include spice/jts_analog.spice
+.param MC_MM_SWITCH=0
+vdd vdd 0 {vdd}
+ven en vdd 0
+bhold hold 0 v = v(vdd) * v(hstep)
+vhstep hstep 0 pwl(0 0 20u 0 20.1u 1)
+xdut vdd 0 en hold osc jts_analog
+.save v(vdd) v(osc) v(xdut.vreg) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.n1)
++ v(xdut.xcore.xring.p2) v(xdut.xcore.xring.n2) v(xdut.outp) v(xdut.outn)
+.control
+set wr_singlescale
+set wr_vecnames
+let cnt = 0
+let ts = 0.4e-3
+while (cnt < 40) and (ts < 0.2)
+  tran 0.1u $&ts 0 uic
+  let vh = v(xdut.vreg)[length(v(xdut.vreg)) - 1] / 2
+  let b = v(xdut.outp) gt vh
+  let nb = length(b)
+  let d = b[1,nb-1] - b[0,nb-2]
+  let cnt = mean(d gt 0.5) * (nb - 1)
+  let ts = ts * 4
+end
+wrdata mode.dat v(xdut.vreg) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.p2) v(xdut.xcore.xring.n2) v(xdut.outp) v(xdut.outn)
+.endc
+.end

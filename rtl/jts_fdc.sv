@@ -1,0 +1,421 @@
+// jts_fdc: the uniform-resolution frequency-to-digital converter of jalthermosc, for
+// sky130_fd_sc_hd. Behaviour: the architecture, sections "Macro pins (jts_top)" and
+// "Converter (rtl/jts_fdc.sv)", and the design review's R5 and R6.
+//
+// First cut: what one conversion needs. Built: wake sequencer, START handshake, trim latch,
+// prescaler, estimation window, LUT (rtl/jts_fdc_lut.svh, a first hand table), measured window
+// on edges of the slower clock, saturating counters, ERR on K < 2, on an index outside the table
+// and on a saturated counter, asynchronous clear of the oscillator domain.
+// Not built yet: the two 64-cycle watchdogs of the architecture (no reference edge for 64
+// oscillator cycles, no oscillator edge for 64 reference cycles). Until they are, a dead
+// oscillator ends a conversion with ERR only when the 16-bit reference counter saturates
+// (2.0 s after START), and a dead reference stops the reference domain, which owns BUSY, DONE
+// and ERR: BUSY stays high until EN or RST_N falls. The reference-side watchdog needs an ERR
+// path that does not wait for clk_ref, and it must count prescaled cycles with a limit above
+// f_p / f_ref (a 3 MHz ring at P = 1 gives 92 oscillator cycles per reference cycle).
+//
+// Clocks and domains
+//   ref : clk_ref, the 32.768 kHz reference. Wake sequencer, handshake, reference counter, outputs.
+//   osc : clk_p = osc / P, P = 1, 2, 4, 8 (TRIM_P) from a 3-bit prescaler on osc. Oscillator
+//         counter, estimation window, LUT, window on oscillator edges.
+//   start: one flop clocked by the START pin, which records a rising START.
+// Crossings (each says which scheme it uses)
+//   arst_n = RST_N & EN -> ref : asynchronous assertion, release through a two-flop reset
+//       synchroniser on clk_ref (rrst_q).
+//   osc_clr (ref flop) -> osc : asynchronous clear of the whole oscillator domain, release through
+//       a two-flop synchroniser on osc for the prescaler (prst_q) and a two-flop synchroniser on
+//       clk_p for the rest (orst_q).
+//   req_q (start) -> ref : two-flop synchroniser (req_s); cleared asynchronously by RST_N and
+//       from ref by req_clr_q, which the ref domain holds until it sees req_s low (four-phase
+//       handshake).
+//   cnt_r -> osc and cnt_o -> ref : the counters are also kept Gray-coded in registers and
+//       sampled by two-flop synchronisers in the other domain (fr_s, fo_s); a Gray count moves
+//       one bit a step, so a sample is the old or the new count, whatever the clock ratio.
+//   Single-bit flags osc -> ref (started_o, refreq_o, odone_o, oerr_o): two-flop synchronisers.
+//   Multi-bit data osc -> ref (stop_q, cnt_o, n_ref_o): held stable before its flag rises
+//       and until the oscillator domain is cleared; read only after the synchronised flag.
+//   trim_p_q, trim_m_q (ref) -> osc : quasi-static; written one reference cycle before osc_clr
+//       falls, so they are settled before the first oscillator-domain flop leaves its clear.
+//   DONE and ERR are masked combinationally by req_q, so a rising START clears them at once.
+//
+// Wake sequence (counted in rising clk_ref edges after EN rises; the reset synchroniser takes
+// the first two): HOLD rises on the 4th edge (3 to 4 periods after EN, 0.09 to 0.12 ms) and
+// START is taken from the 34th edge on (at least 33 periods, 1.007 ms, after EN). One edge more
+// when EN rises within a flop's metastability window of an edge.
+//
+// START handshake. A rising START requests one conversion and clears DONE and ERR at once;
+// firmware holds START until BUSY or ERR rises. A START raised during the wake sequence is
+// taken when the wake ends. A START held high does not start another conversion. A rising
+// START while BUSY aborts the running conversion and starts a new one (BUSY falls for about
+// three reference cycles). A START that rises while EN is low (or with EN) is taken when the
+// wake sequence that follows ends. A START that rises while RST_N is low is not recorded, nor
+// one that rises in the two to three reference cycles after a take (while req_clr_q is high).
+//
+// Conversion. At the take, TRIM_P and TRIM_M are latched and the reference counter starts; one
+// cycle later the oscillator domain is released. The oscillator domain's first edge opens both
+// windows on the oscillator side (cnt_o = 0, fr0 captured); the reference domain opens its
+// window on its first edge that sees the oscillator counter running (r0, fo0 captured). After
+// M prescaled cycles K = fr - fr0. K's two top valid bits, e = p - (3 + TRIM_M[3:1] + TRIM_P),
+// TRIM_M[0] and TRIM_P index the LUT, which names the window's counter and its stop count.
+// The window ends on the first edge of that counter at which its count since the window opened
+// reaches the stop count (the next edge if it already has). Each side reads the other counter
+// through its synchroniser with the same latency at both ends, so N_OSC and N_REF are exact to
+// one count of the other counter (R5):
+//   f_osc = P * N_OSC / N_REF * 32768 Hz.
+`timescale 1ns / 1ps
+
+module jts_fdc (
+  input  logic        clk_ref,   // 32.768 kHz reference
+  input  logic        rst_n,     // asynchronous reset, active low
+  input  logic        en,        // 1: analog powered; 0: converter idle, oscillator domain cleared
+  input  logic        start,     // rising edge requests one conversion
+  input  logic [1:0]  trim_p,    // prescaler P = 2^trim_p
+  input  logic [3:0]  trim_m,    // window M = {1, 1.5}[trim_m[0]] * 2^(3 + trim_m[3:1])
+  input  logic        osc,       // level-shifted oscillator (VDD swing)
+  output logic        hold,      // 0 holds the ring in its start state; 1 lets it run
+  output logic        busy,
+  output logic        done,
+  output logic        err,
+  output logic [15:0] n_osc,     // prescaled oscillator cycles in the measured window
+  output logic [15:0] n_ref      // reference cycles in the measured window
+);
+
+  `include "jts_fdc_lut.svh"
+
+  localparam logic [15:0] CNT_MAX   = 16'hFFFF;
+  localparam int          HOLD_EDGE = 4;   // HOLD rises on this clk_ref edge after EN
+  localparam int          TAKE_EDGE = 34;  // START taken from this edge on (>= 33 periods)
+
+  function automatic logic [15:0] gray(input logic [15:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  function automatic logic [15:0] ungray(input logic [15:0] g);
+    logic [15:0] b;
+    b[15] = g[15];
+    for (int i = 14; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  function automatic logic [15:0] sat_inc(input logic [15:0] c);
+    return (c == CNT_MAX) ? c : c + 16'd1;
+  endfunction
+
+  // ---------------------------------------------------------------------------------------
+  // Reference domain reset: RST_N low or EN low clears it at once; release on clk_ref.
+  // ---------------------------------------------------------------------------------------
+  logic       arst_n;
+  logic [1:0] rrst_q;
+  logic       rrst_n;
+
+  assign arst_n = rst_n & en;
+
+  always_ff @(posedge clk_ref or negedge arst_n)
+    if (!arst_n) rrst_q <= 2'b00;
+    else         rrst_q <= {rrst_q[0], 1'b1};
+
+  assign rrst_n = rrst_q[1];
+
+  // ---------------------------------------------------------------------------------------
+  // START: a rising edge sets req_q; the reference domain clears it after the take.
+  // ---------------------------------------------------------------------------------------
+  logic req_q, req_clr_q, req_rst_n;
+  logic [1:0] req_s;
+
+  assign req_rst_n = rst_n & ~req_clr_q;    // EN low keeps a request: it waits for the wake
+
+  always_ff @(posedge start or negedge req_rst_n)
+    if (!req_rst_n) req_q <= 1'b0;
+    else            req_q <= 1'b1;
+
+  // ---------------------------------------------------------------------------------------
+  // Oscillator domain signals seen from the reference side (declared here, driven below).
+  // ---------------------------------------------------------------------------------------
+  logic        osc_clr_q;                 // ref flop: 1 clears the oscillator domain
+  logic [1:0]  trim_p_q;
+  logic [3:0]  trim_m_q;
+  logic [15:0] cnt_r, cnt_r_g;            // reference counter, binary and Gray
+  logic        started_o, refreq_o, odone_o, oerr_o;
+  logic [15:0] cnt_o_g;
+  logic [JTS_LUT_STOP_W-1:0] stop_q;
+  logic [15:0] cnt_o, n_ref_o;            // cnt_o is N_OSC once the oscillator side ends
+
+  // ---------------------------------------------------------------------------------------
+  // Reference domain
+  // ---------------------------------------------------------------------------------------
+  typedef enum logic [1:0] {R_IDLE, R_ARM, R_RUN} rstate_t;
+  rstate_t     rstate;
+  logic [5:0]  wake_cnt;                  // clk_ref edges since EN rose (saturates at 63)
+  logic        hold_q, busy_q, done_q, err_q;
+  logic [1:0]  started_s, refreq_s, odone_s, oerr_s;
+  logic [15:0] fo_s1, fo_s2;
+  logic [15:0] fo_bin;
+  logic        r_started;
+  logic [15:0] r0, fo0;
+  logic [15:0] n_osc_q, n_ref_q;
+  logic [15:0] cnt_r_nx, r_len;
+  logic        flags_clear, take, new_req;
+
+  assign fo_bin      = ungray(fo_s2);
+  assign cnt_r_nx    = sat_inc(cnt_r);
+  assign r_len       = cnt_r_nx - r0;
+  assign flags_clear = ~(started_s[1] | refreq_s[1] | odone_s[1] | oerr_s[1]);
+  assign new_req     = req_s[1] & ~req_clr_q;
+  assign take        = (rstate == R_IDLE) && (wake_cnt >= 6'(TAKE_EDGE - 1)) && new_req
+                       && flags_clear;
+
+  always_ff @(posedge clk_ref or negedge rrst_n)
+    if (!rrst_n) begin
+      req_s     <= '0;
+      started_s <= '0;
+      refreq_s  <= '0;
+      odone_s   <= '0;
+      oerr_s    <= '0;
+      fo_s1     <= '0;
+      fo_s2     <= '0;
+    end else begin
+      req_s     <= {req_s[0], req_q};
+      started_s <= {started_s[0], started_o};
+      refreq_s  <= {refreq_s[0], refreq_o};
+      odone_s   <= {odone_s[0], odone_o};
+      oerr_s    <= {oerr_s[0], oerr_o};
+      fo_s1     <= cnt_o_g;
+      fo_s2     <= fo_s1;
+    end
+
+  always_ff @(posedge clk_ref or negedge rrst_n)
+    if (!rrst_n) begin
+      rstate    <= R_IDLE;
+      wake_cnt  <= 6'd2;                  // the reset synchroniser took edges 1 and 2
+      hold_q    <= 1'b0;
+      busy_q    <= 1'b0;
+      done_q    <= 1'b0;
+      err_q     <= 1'b0;
+      osc_clr_q <= 1'b1;
+      req_clr_q <= 1'b0;
+      trim_p_q  <= '0;
+      trim_m_q  <= '0;
+      cnt_r     <= '0;
+      cnt_r_g   <= '0;
+      r_started <= 1'b0;
+      r0        <= '0;
+      fo0       <= '0;
+      n_osc_q   <= '0;
+      n_ref_q   <= '0;
+    end else begin
+      if (wake_cnt != 6'h3F) wake_cnt <= wake_cnt + 6'd1;
+      if (wake_cnt + 6'd1 >= 6'(HOLD_EDGE)) hold_q <= 1'b1;
+      if (req_clr_q && !req_s[1]) req_clr_q <= 1'b0;
+
+      case (rstate)
+        R_IDLE: begin
+          osc_clr_q <= 1'b1;
+          if (take) begin
+            trim_p_q  <= trim_p;
+            trim_m_q  <= trim_m;
+            busy_q    <= 1'b1;
+            done_q    <= 1'b0;
+            err_q     <= 1'b0;
+            n_osc_q   <= '0;
+            n_ref_q   <= '0;
+            req_clr_q <= 1'b1;
+            cnt_r     <= '0;
+            cnt_r_g   <= '0;
+            r_started <= 1'b0;
+            rstate    <= R_ARM;
+          end
+        end
+
+        R_ARM: begin                     // trims settled: release the oscillator domain
+          osc_clr_q <= 1'b0;
+          cnt_r     <= cnt_r_nx;
+          cnt_r_g   <= gray(cnt_r_nx);
+          rstate    <= R_RUN;
+        end
+
+        R_RUN: begin
+          cnt_r   <= cnt_r_nx;
+          cnt_r_g <= gray(cnt_r_nx);
+          if (!r_started && started_s[1]) begin
+            r_started <= 1'b1;           // reference-side window opens on this edge
+            r0        <= cnt_r_nx;
+            fo0       <= fo_bin;
+          end
+          if (new_req) begin             // a new START: abort, then take it from R_IDLE
+            osc_clr_q <= 1'b1;
+            busy_q    <= 1'b0;
+            rstate    <= R_IDLE;
+          end else if (oerr_s[1] || cnt_r == CNT_MAX) begin
+            err_q     <= 1'b1;           // K < 2, index outside the LUT, saturated counter
+            busy_q    <= 1'b0;           // or (cnt_r saturated) no oscillator for 2 s
+            osc_clr_q <= 1'b1;
+            rstate    <= R_IDLE;
+          end else if (odone_s[1]) begin // window on oscillator edges: results from there
+            n_osc_q   <= cnt_o;
+            n_ref_q   <= n_ref_o;
+            done_q    <= 1'b1;
+            busy_q    <= 1'b0;
+            osc_clr_q <= 1'b1;
+            rstate    <= R_IDLE;
+          end else if (refreq_s[1] && r_started && (r_len >= 16'(stop_q))) begin
+            if (fo_bin == CNT_MAX) begin // oscillator counter saturated: no result
+              err_q   <= 1'b1;
+            end else begin               // window on reference edges ends here
+              n_ref_q <= r_len;
+              n_osc_q <= fo_bin - fo0;
+              done_q  <= 1'b1;
+            end
+            busy_q    <= 1'b0;
+            osc_clr_q <= 1'b1;
+            rstate    <= R_IDLE;
+          end
+        end
+
+        default: rstate <= R_IDLE;
+      endcase
+    end
+
+  assign hold  = hold_q;
+  assign busy  = busy_q;
+  assign done  = done_q & ~req_q;
+  assign err   = err_q & ~req_q;
+  assign n_osc = n_osc_q;
+  assign n_ref = n_ref_q;
+
+  // ---------------------------------------------------------------------------------------
+  // Prescaler on osc, cleared with the oscillator domain.
+  // ---------------------------------------------------------------------------------------
+  logic [1:0] prst_q;
+  logic [2:0] div_q;
+  logic [3:0] clk_taps;
+  logic       clk_p;
+
+  always_ff @(posedge osc or posedge osc_clr_q)
+    if (osc_clr_q) prst_q <= 2'b00;
+    else           prst_q <= {prst_q[0], 1'b1};
+
+  always_ff @(posedge osc or negedge prst_q[1])
+    if (!prst_q[1]) div_q <= 3'd0;
+    else            div_q <= div_q + 3'd1;
+
+  // Clock select: trim_p_q only changes while the domain is cleared (div_q = 0).
+  assign clk_taps = {div_q, osc};        // osc, osc/2, osc/4, osc/8
+  assign clk_p    = clk_taps[trim_p_q];
+
+  // ---------------------------------------------------------------------------------------
+  // Oscillator domain (clk_p)
+  // ---------------------------------------------------------------------------------------
+  logic [1:0]  orst_q;
+  logic        orst_n;
+  logic [15:0] fr_s1, fr_s2, fr_bin;
+  typedef enum logic [2:0] {O_OPEN, O_EST, O_RUNO, O_RUNR, O_END} ostate_t;
+  ostate_t     ostate;
+  logic [15:0] cnt_o_nx, fr0, k, m_len;
+  logic [3:0]  k_p;
+  logic        k_b;
+  logic signed [5:0] k_e;
+  logic [5:0]  lg_mp;
+  logic [JTS_LUT_W-1:0] lut;
+  logic        lut_valid, lut_on_ref;
+  logic [JTS_LUT_STOP_W-1:0] lut_stop;
+
+  always_ff @(posedge clk_p or posedge osc_clr_q)
+    if (osc_clr_q) orst_q <= 2'b00;
+    else           orst_q <= {orst_q[0], 1'b1};
+
+  assign orst_n = orst_q[1];
+
+  // Gray synchroniser of the reference counter; no reset: it is clocked twice (by the release
+  // synchroniser's edges) before the first oscillator-domain edge reads it.
+  always_ff @(posedge clk_p) begin
+    fr_s1 <= cnt_r_g;
+    fr_s2 <= fr_s1;
+  end
+
+  assign fr_bin   = ungray(fr_s2);
+  assign k        = fr_bin - fr0;       // K when the estimation window ends
+  assign cnt_o_nx = sat_inc(cnt_o);
+  // M = {2, 3}[h] << (2 + TRIM_M[3:1]): 8 .. 1536
+  assign m_len    = (trim_m_q[0] ? 16'd3 : 16'd2) << (4'd2 + {1'b0, trim_m_q[3:1]});
+
+  // floor(log2(M P)) = 3 + TRIM_M[3:1] + TRIM_P: 3 .. 13
+  assign lg_mp    = 6'd3 + {3'b000, trim_m_q[3:1]} + {4'b0000, trim_p_q};
+
+  // K's leading one p (0 when K < 2), the bit below it, and e = p - floor(log2(M P)).
+  always_comb begin
+    k_p = 4'd0;
+    for (int i = 1; i < 16; i++)
+      if (k[i]) k_p = 4'(i);
+    k_b = (k_p != 4'd0) ? k[k_p - 4'd1] : 1'b0;
+    k_e = $signed({2'b00, k_p}) - $signed(lg_mp);
+  end
+
+  assign lut        = jts_fdc_lut(trim_p_q, k_e, trim_m_q[0], k_b);
+  assign lut_valid  = lut[JTS_LUT_W-1] && (k_p != 4'd0);
+  assign lut_on_ref = lut[JTS_LUT_W-2];
+  assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
+
+  always_ff @(posedge clk_p or negedge orst_n)
+    if (!orst_n) begin
+      ostate    <= O_OPEN;
+      started_o <= 1'b0;
+      refreq_o  <= 1'b0;
+      odone_o   <= 1'b0;
+      oerr_o    <= 1'b0;
+      cnt_o     <= '0;
+      cnt_o_g   <= '0;
+      fr0       <= '0;
+      stop_q    <= '0;
+      n_ref_o   <= '0;
+    end else begin
+      case (ostate)
+        O_OPEN: begin                    // oscillator-side windows open on this edge
+          started_o <= 1'b1;
+          fr0       <= fr_bin;
+          ostate    <= O_EST;
+        end
+
+        O_EST: begin                     // estimation window: the first M prescaled cycles
+          cnt_o   <= cnt_o_nx;
+          cnt_o_g <= gray(cnt_o_nx);
+          if (cnt_o_nx == m_len) begin   // K = k on this edge: the LUT decides
+            stop_q <= lut_stop;
+            if (!lut_valid) begin
+              oerr_o <= 1'b1;
+              ostate <= O_END;
+            end else if (lut_on_ref) begin
+              refreq_o <= 1'b1;          // stop_q is settled before refreq_s is seen
+              ostate   <= O_RUNR;
+            end else begin
+              ostate   <= O_RUNO;
+            end
+          end
+        end
+
+        O_RUNO: begin                    // window on oscillator edges
+          cnt_o   <= cnt_o_nx;
+          cnt_o_g <= gray(cnt_o_nx);
+          if (cnt_o_nx >= 16'(stop_q)) begin
+            if (fr_bin == CNT_MAX) oerr_o <= 1'b1;
+            else begin
+              n_ref_o <= fr_bin - fr0;   // N_OSC is cnt_o, frozen from here on
+              odone_o <= 1'b1;
+            end
+            ostate <= O_END;
+          end
+        end
+
+        O_RUNR: begin                    // window on reference edges: keep counting
+          cnt_o   <= cnt_o_nx;
+          cnt_o_g <= gray(cnt_o_nx);
+          if (cnt_o_nx == CNT_MAX) begin
+            oerr_o <= 1'b1;
+            ostate <= O_END;
+          end
+        end
+
+        default: ;                       // O_END: cnt_o and n_ref_o hold until cleared
+      endcase
+    end
+
+endmodule
