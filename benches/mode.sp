@@ -1,5 +1,6 @@
 * mode: the ring's mode from exact zero state, mismatch off (design review R3; schematic view).
-* Every node starts at 0 V (uic) with VDD and EN already high; HOLD is released at 20 us. The ring
+* Every node starts at 0 V (uic) with VDD and EN already high; HOLD is released at 100 us. While
+* held, the ring must rest: no edge on OUTP from 20 us (VREG up) to the release. Once released it
 * must run with one edge: the rising edges of p1, n2, OUTP (one tap a stage, in the order the edge
 * travels), then of their complements n1, p2, OUTN, follow one another at T / (2N), and each stage's
 * OUTP and OUTN are in anti-phase. The run is lengthened until OUTP has 40 rising edges.
@@ -8,7 +9,7 @@
 vdd vdd 0 {vdd}
 ven en vdd 0
 bhold hold 0 v = v(vdd) * v(hstep)
-vhstep hstep 0 pwl(0 0 20u 0 20.1u 1)
+vhstep hstep 0 pwl(0 0 100u 0 100.1u 1)
 xdut vdd 0 en hold osc jts_analog
 .save v(vdd) v(osc) v(xdut.vreg) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.n1)
 + v(xdut.xcore.xring.p2) v(xdut.xcore.xring.n2) v(xdut.outp) v(xdut.outn)

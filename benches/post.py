@@ -65,13 +65,21 @@ TAPS = [RING.format("p1"), RING.format("n2"), "v(xdut.outp)"]
 INV = [RING.format("n1"), RING.format("p2"), "v(xdut.outn)"]
 
 
+# The mode bench holds the ring from the start to this time (benches/mode.sp); edges are counted
+# from HELD_FROM_S, once VREG is up.
+HOLD_RELEASE_S = 100e-6
+HELD_FROM_S = 20e-6
+
+
 def bench_mode(d):
     wave = read_wrdata(os.path.join(d, "mode.dat"), ["v(xdut.vreg)"] + TAPS + INV)
     t = wave["time"]
     vreg = float(wave["v(xdut.vreg)"][-1])
-    if not report_ring_mode(wave, TAPS, INV, vreg, t[0] + SETTLE_SHARE * (t[-1] - t[0]),
-                            MODE_MIN_PERIODS):
-        raise MeasurementError("wrong ring mode")
+    held = [rising_edges(t, wave[n], vreg) for n in TAPS + INV]
+    emit("held_edges", sum(int(((e > HELD_FROM_S) & (e < HOLD_RELEASE_S)).sum()) for e in held))
+    # A wrong mode (several edges, OUTP and OUTN in phase, a stopped ring) is the row's verdict,
+    # printed as ring_mode_ok = 0, not an error of the measurement.
+    report_ring_mode(wave, TAPS, INV, vreg, t[0] + SETTLE_SHARE * (t[-1] - t[0]), MODE_MIN_PERIODS)
 
 
 # The wake-up bench's EN edge and the end of its run (t0 + 2 ms), as benches/wakeup.sp sets them.

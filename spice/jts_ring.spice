@@ -1,6 +1,6 @@
 * jts_ring: three SCCF cells in a differential ring, with a HOLD start-up.
 * Three inverting stages wired straight (cell 3's OUTP/OUTN, the ports, feed cell 1) make an odd ring: one edge circulates.
-* Frequency: f = 1 / (2 N t_d), N = 3; at tt, 27 C, VREG ~ 0.43 V, t_d ~ 1.1 us gives ~150 kHz.
+* Frequency: f = 1 / (2 N t_d), N = 3; at tt, 27 C, VREG ~ 0.49 V, t_d ~ 1.05 us gives ~160 kHz.
 * Node capacitance: each output drives the next cell's m1 and m7 gates and its own m3/m5/m6 gates
 * and drains, about 10-12 fF (schematic estimate from the sizes); the last cell's outputs also carry
 * the level shifter's input (~2 fF) and the wiring still to be drawn (estimated 3 fF per node, below).
@@ -13,7 +13,7 @@ x1 VREG VSS OUTP OUTN p1 n1 jts_sccf_cell
 x2 VREG VSS p1 n1 p2 n2 jts_sccf_cell
 x3 VREG VSS p2 n2 OUTP OUTN jts_sccf_cell
 * holdb = not HOLD on VREG: HOLD at VDD level turns the lvt NMOS fully on; its PMOS, gate at up to
-* 2 V over a 0.3 V source, is cut off hard. Minimum sizes: it switches once per wake-up.
+* 2 V over a ~0.5 V source, is cut off hard. Minimum sizes: it switches once per wake-up.
 xhi_p holdb HOLD VREG VREG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhi_n holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hold pull-down on p1: W/L = 1/0.15 at VGS = VREG sinks ~10x what m7 and m3 of cell 1 can source.

@@ -1,0 +1,36 @@
+# jalthermosc: the chip team's commands (the specification, section "The request").
+# Every row is judged by `signoff` (a tool this project needs; see README): only SIGNOFF PASS is
+# signed off. Work files go to build/ (never committed).
+
+CONFIG := signoff/jalthermosc.toml
+PYTHON ?= python3
+FDC_VVP := build/fdc/jts_fdc.vvp
+
+.PHONY: typ corners mc layout model fdc fdc-sim datasheet test not-built
+
+# The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
+$(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
+	mkdir -p $(dir $@)
+	iverilog -g2012 -I rtl -o $@ rtl/jts_fdc.sv
+
+fdc-sim: $(FDC_VVP)
+
+# The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz.
+typ: $(FDC_VVP)
+	signoff sim $(CONFIG) typ --corner tt
+
+# Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
+mc:
+	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
+	signoff sim $(CONFIG) mc --corner tt --samples 30
+	signoff sim $(CONFIG) mc --corner ff_hot --samples 30
+
+# The tests: the measurement package's, then every check of the sign-off configuration.
+test: $(FDC_VVP)
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# Commands of the specification not built yet: each stands in signoff/pending.
+corners layout model fdc datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)" >&2
+	@exit 2
