@@ -2,7 +2,8 @@
 * Frequency as the specification defines it (section Figures): rising edges of the level shifter's
 * output OSC at half the supply, after settling, whole periods over their total time. S from f at
 * T - 2.5 C and T + 2.5 C, in the same run. Each transient starts from zero state (uic) with EN high
-* and the ring held; HOLD is released at 20 us. A run is lengthened until OSC has 40 rising edges.
+* and the ring held; HOLD is released at 20 us. A 0.1 ms probe counts OSC's edges, then each run
+* lasts 60 periods at a hundredth of a period a step (the frequency converges there).
 .include spice/jts_analog.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -16,17 +17,21 @@ let tbase = $temp
 foreach dt -2.5 0 2.5
   let tc = tbase + $dt
   set temp = $&tc
-  let cnt = 0
-  let ts = 0.4e-3
-  while (cnt < 40) and (ts < 0.2)
-    tran 0.1u $&ts 0 uic
-    let vh = v(vdd)[0] / 2
-    let b = v(osc) gt vh
-    let nb = length(b)
-    let d = b[1,nb-1] - b[0,nb-2]
-    let cnt = mean(d gt 0.5) * (nb - 1)
-    let ts = ts * 4
-  end
+  * probe 0.1 ms at 20 ns steps to count OSC's edges; then 60 periods at a hundredth of a
+  * period a step (the period is taken as 0.1 ms when the probe sees fewer than two edges)
+  tran 20n 0.1m 0 uic
+  let vh = v(vdd)[0] / 2
+  let b = v(osc) gt vh
+  let nb = length(b)
+  let d = b[1,nb-1] - b[0,nb-2]
+  let cnt = mean(d gt 0.5) * (nb - 1)
+  let per = 0.1e-3 / (cnt + (cnt lt 2) * (1 - cnt))
+  let tstop = 60 * per
+  let tstep = per / 100
+  set tstep = $&tstep
+  set tstop = $&tstop
+  destroy all
+  tran $tstep $tstop 0 uic
   wrdata freq_{$dt}.dat v(osc) v(xdut.vreg) i(vdd)
   destroy all
 end

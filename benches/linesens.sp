@@ -1,7 +1,8 @@
 * linesens: line sensitivity over 1.6 to 2.0 V at the corner's process and temperature (schematic view).
 * The specification, section Figures, line_sensitivity_c_per_v: f at 1.6, 1.8 and 2.0 V, and S from
 * f at T - 2.5 C and T + 2.5 C at 1.8 V, in the same run. Each transient starts from zero state with
-* EN (tied to VDD) high; HOLD is released at 20 us; a run is lengthened until OSC has 40 rising edges.
+* EN (tied to VDD) high; HOLD is released at 20 us; a 0.1 ms probe counts OSC's edges, then each
+* run lasts 60 periods at a hundredth of a period a step.
 .include spice/jts_analog.spice
 vdd vdd 0 1.8
 ven en vdd 0
@@ -24,17 +25,21 @@ foreach k 1 2 3 4 5
   let tc = tbase + $dt
   set temp = $&tc
   alter vdd dc = $sup
-  let cnt = 0
-  let ts = 0.4e-3
-  while (cnt < 40) and (ts < 0.2)
-    tran 0.1u $&ts 0 uic
-    let vh = v(vdd)[0] / 2
-    let b = v(osc) gt vh
-    let nb = length(b)
-    let d = b[1,nb-1] - b[0,nb-2]
-    let cnt = mean(d gt 0.5) * (nb - 1)
-    let ts = ts * 4
-  end
+  * probe 0.1 ms at 20 ns steps to count OSC's edges; then 60 periods at a hundredth of a
+  * period a step (the period is taken as 0.1 ms when the probe sees fewer than two edges)
+  tran 20n 0.1m 0 uic
+  let vh = v(vdd)[0] / 2
+  let b = v(osc) gt vh
+  let nb = length(b)
+  let d = b[1,nb-1] - b[0,nb-2]
+  let cnt = mean(d gt 0.5) * (nb - 1)
+  let per = 0.1e-3 / (cnt + (cnt lt 2) * (1 - cnt))
+  let tstop = 60 * per
+  let tstep = per / 100
+  set tstep = $&tstep
+  set tstop = $&tstop
+  destroy all
+  tran $tstep $tstop 0 uic
   wrdata linesens_{$nm}.dat v(osc) v(vdd) v(xdut.vreg)
   destroy all
 end

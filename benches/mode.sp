@@ -3,7 +3,8 @@
 * held, the ring must rest: no edge on OUTP from 20 us (VREG up) to the release. Once released it
 * must run with one edge: the rising edges of p1, n2, OUTP (one tap a stage, in the order the edge
 * travels), then of their complements n1, p2, OUTN, follow one another at T / (2N), and each stage's
-* OUTP and OUTN are in anti-phase. The run is lengthened until OUTP has 40 rising edges.
+* OUTP and OUTN are in anti-phase. A probe counts OUTP's edges; the run then lasts 60 periods
+* after the release.
 .include spice/jts_analog.spice
 .param MC_MM_SWITCH=0
 vdd vdd 0 {vdd}
@@ -16,17 +17,22 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
-let cnt = 0
-let ts = 0.4e-3
-while (cnt < 40) and (ts < 0.2)
-  tran 0.1u $&ts 0 uic
-  let vh = v(xdut.vreg)[length(v(xdut.vreg)) - 1] / 2
-  let b = v(xdut.outp) gt vh
-  let nb = length(b)
-  let d = b[1,nb-1] - b[0,nb-2]
-  let cnt = mean(d gt 0.5) * (nb - 1)
-  let ts = ts * 4
-end
+* probe to 0.25 ms at 20 ns steps and count OUTP's edges after the release; then a run to the
+* release plus 60 periods at a hundredth of a period a step (period taken as 0.15 ms when the
+* probe sees fewer than two edges)
+tran 20n 0.25m 0 uic
+let vh = v(xdut.vreg)[length(v(xdut.vreg)) - 1] / 2
+let b = v(xdut.outp) gt vh
+let nb = length(b)
+let d = b[1,nb-1] - b[0,nb-2]
+let cnt = mean(d gt 0.5) * (nb - 1)
+let per = 0.15e-3 / (cnt + (cnt lt 2) * (1 - cnt))
+let tstop = 100e-6 + 60 * per
+let tstep = per / 100
+set tstep = $&tstep
+set tstop = $&tstop
+destroy all
+tran $tstep $tstop 0 uic
 wrdata mode.dat v(xdut.vreg) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.p2) v(xdut.xcore.xring.n2) v(xdut.outp) v(xdut.outn)
 .endc
 .end

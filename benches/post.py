@@ -178,7 +178,30 @@ def bench_typ(d):
     emit("vreg_v", float(wave["v(xtop.xana.vreg)"][-1]))
 
 
-BENCHES = {"typ": bench_typ, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
+HEADER_EN_S = 10e-6     # EN's rise in benches/header.sp
+SETTLE_TOLERANCE = 0.01  # of VREG's final mean, outside its final ripple band
+FINAL_SPAN_S = 0.2e-3    # the final band: VREG's least and greatest over the run's last 0.2 ms
+
+
+def bench_header(d):
+    """VREG carries the ring's ripple (one dip an edge), so it settles into a band, not to a value:
+    the band is VREG's range over the last 0.2 ms, widened by 1 % of its mean there; the figure is
+    the time from EN after which VREG never leaves it."""
+    wave = read_wrdata(os.path.join(d, "header_settle.dat"), ["v(xdut.vreg)"])
+    t, v = wave["time"], wave["v(xdut.vreg)"]
+    tail = t >= t[-1] - FINAL_SPAN_S
+    mean = window_mean(t, v, t[-1] - FINAL_SPAN_S, t[-1])
+    if not mean > 0:
+        raise MeasurementError(f"VREG's final mean is {mean:g} V: the header does not start")
+    lo, hi = v[tail].min() - SETTLE_TOLERANCE * mean, v[tail].max() + SETTLE_TOLERANCE * mean
+    outside = (v < lo) | (v > hi)
+    last_out = t[outside][-1] if outside.any() else t[0]
+    emit("vreg_settle_ms", 1e3 * max(0.0, last_out - HEADER_EN_S))
+    emit("vreg_v", mean)
+    emit("vreg_ripple_mv", 1e3 * float(v[tail].max() - v[tail].min()))
+
+
+BENCHES = {"typ": bench_typ, "header": bench_header, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
            "linesens": bench_linesens, "psrr": bench_psrr}
 
 

@@ -30,17 +30,21 @@ foreach k 1 2 3 4
   let tc = tbase + $dt
   set temp = $&tc
   alter vwgain dc = $g
-  let cnt = 0
-  let ts = 0.4e-3
-  while (cnt < 40) and (ts < 0.2)
-    tran 0.1u $&ts 0 uic
-    let vh = v(vdd)[0] / 2
-    let b = v(osc) gt vh
-    let nb = length(b)
-    let d = b[1,nb-1] - b[0,nb-2]
-    let cnt = mean(d gt 0.5) * (nb - 1)
-    let ts = ts * 4
-  end
+  * probe 0.1 ms at 20 ns steps to count OSC's edges; then 60 periods at a hundredth of a
+  * period a step (the period is taken as 0.1 ms when the probe sees fewer than two edges)
+  tran 20n 0.1m 0 uic
+  let vh = v(vdd)[0] / 2
+  let b = v(osc) gt vh
+  let nb = length(b)
+  let d = b[1,nb-1] - b[0,nb-2]
+  let cnt = mean(d gt 0.5) * (nb - 1)
+  let per = 0.1e-3 / (cnt + (cnt lt 2) * (1 - cnt))
+  let tstop = 60 * per
+  let tstep = per / 100
+  set tstep = $&tstep
+  set tstop = $&tstop
+  destroy all
+  tran $tstep $tstop 0 uic
   wrdata psrr_{$nm}.dat v(osc) v(vdd) v(xdut.vreg)
   destroy all
 end
