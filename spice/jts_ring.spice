@@ -1,6 +1,7 @@
 * jts_ring: three SCCF cells in a differential ring, with a HOLD start-up.
 * Three inverting stages wired straight (cell 3's OUTP/OUTN, the ports, feed cell 1) make an odd ring: one edge circulates.
-* Frequency: f = 1 / (2 N t_d), N = 3; at tt, 27 C, VREG ~ 0.49 V, t_d ~ 1.05 us gives ~160 kHz.
+* Frequency: f = 1 / (2 N t_d), N = 3; the header's current (~9 nA at tt, 27 C) over the charge the
+* ring moves each period sets t_d ~ 1.3 us, ~130 kHz.
 * Node capacitance: each output drives the next cell's m1 and m7 gates and its own m3/m5/m6 gates
 * and drains, about 10-12 fF (schematic estimate from the sizes); the last cell's outputs also carry
 * the level shifter's input (~2 fF) and the wiring still to be drawn (estimated 3 fF per node, below).

@@ -6,21 +6,20 @@
 * its gate at VSS and its source on node B, which the footer pair (m5/m6, gates on the cell's own
 * outputs) holds a little above VSS and which overshoots during the other side's discharge: the
 * NMOS is cut off below VGS = 0 (super cut-off), so the output charges from m7's subthreshold current alone.
-* The ring runs on VREG, about 0.49 V at tt (the native header's level), so every device is subthreshold.
+* The ring runs on VREG, about 0.48 V at tt, where the header's native current source puts it, so
+* every device is subthreshold; the header's current sets the ring's average current and so f.
 * Junctions: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um (a single-finger device, drawn later).
 .subckt jts_sccf_cell VREG VSS INP INN OUTP OUTN
-* m7: the charging current source. lvt PMOS at |VGS| = VREG ~ 0.49 V is ~300 nA/square at 27 C,
-* near its threshold, where its slope d ln I/dT is ~2.5 %/C (the header's rising VREG adds ~1 %/C);
-* W/L = 0.42/8 (a twentieth of a square) sets ~160 kHz with three stages at tt, and gives 3.4 um2
-* of gate for matching. It sets the temperature slope S, so it is a separate device per side
-* (never m=).
+* m7: the charging device. lvt PMOS at |VGS| = VREG ~ 0.48 V, W/L = 0.42/8 (a twentieth of a
+* square): ~15 nA while an output charges, so each edge draws the ring's charge from VREG in a
+* few microseconds, and 3.4 um2 of gate for matching. A separate device per side (never m=).
 xm7p ap INP VREG VREG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm7n an INN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * m3: cross-coupled loads; minimum width keeps the output node small, L = 0.35 um keeps their
 * leakage well under m7's current when off.
 xm3p OUTP OUTN ap VREG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3n OUTN OUTP an VREG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* m1: input NMOS. lvt NMOS at VGS = 0.49 V is ~150 nA/square, half the lvt PMOS, so
+* m1: input NMOS. lvt NMOS at VGS = 0.48 V is ~150 nA/square, half the lvt PMOS, so
 * W/L = 4/0.15 (27 squares, with the footer in series) discharges ~100x faster than m7 charges:
 * the period is m7's, as the SCCF cell intends.
 xm1p OUTP INP b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
