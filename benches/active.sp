@@ -12,6 +12,7 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 tran 0.1u 1m 0 uic
 wrdata active.dat v(osc) i(vdd) v(xdut.vreg)
 .endc

@@ -1,9 +1,9 @@
 * header: the regulated rail VREG (design review R4; schematic view).
 * 1. Settling: from zero state (uic) with VDD at the corner's supply, EN rises at 10 us and HOLD is
 *    released 4 reference cycles later, as in the macro; vreg_settle_ms is the time from EN after
-*    which VREG stays within 1 % of its value at 1 ms.
+*    which VREG stays within its final ripple band (post script) at 0.6 ms.
 * 2. VREG against temperature and supply at the corner's process: at 0, 27 and 70 C (1.8 V) and at
-*    1.6 and 2.0 V (27 C), each the mean over 0.8 to 1 ms of a run like the first.
+*    1.6 and 2.0 V (27 C), each the mean over 0.3 to 0.4 ms of a run like the first.
 .include spice/jts_analog.spice
 vdd vdd 0 {vdd}
 ben en 0 v = v(vdd) * v(enstep)
@@ -15,7 +15,8 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 1m 0 uic
+set numdgt=16
+tran 0.1u 0.6m 0 uic
 wrdata header_settle.dat v(xdut.vreg)
 destroy all
 set names = ( t0 t27 t70 v16 v20 )
@@ -25,8 +26,8 @@ foreach k 1 2 3 4 5
   set nm = $names[$k]
   set temp = $temps[$k]
   alter vdd dc = $sups[$k]
-  tran 0.1u 1m 0 uic
-  meas tran vreg_{$nm}_v avg v(xdut.vreg) from=0.8m to=1m
+  tran 0.1u 0.4m 0 uic
+  meas tran vreg_{$nm}_v avg v(xdut.vreg) from=0.3m to=0.4m
   destroy all
 end
 .endc

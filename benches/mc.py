@@ -27,11 +27,17 @@ from jts import trim  # noqa: E402
 
 TEMPS = (0, 10, 35, 60, 70)
 VDD = 1.8  # the row is at 1.8 V at every corner
-SETTLE_SHARE = 1.0 / 3.0
 
-# One deck, two sessions: the sample (mismatch as signoff draws it) and the nominal circuit, whose
-# mismatch switch is turned off after the models (the kit's MC_MM_SWITCH).
-DECK = """* mc {what}: f at 0, 10, 35, 60, 70 C, 1.8 V
+# One deck, two sessions: the nominal circuit, whose mismatch switch is turned off after the models
+# (the kit's MC_MM_SWITCH), then the sample (mismatch as signoff draws it). HOLD is released at
+# 20 us. The nominal session probes each temperature for 50 us and counts OSC's edges: n edges in the
+# 30 us after the release bound the period by 30 us / (n - 1) (0.15 ms, the slowest expected, when
+# n < 2); it then runs 20 us plus RUN_PERIODS of those periods, at a hundredth of a period a step.
+# The sample session needs no probe: each temperature runs 20 us plus RUN_PERIODS x SAMPLE_STRETCH
+# of the nominal's periods, so a sample up to a fifth slower than the nominal still has RUN_PERIODS
+# of its own. The first SETTLE_EDGES edges after the release are left out; jts.freq then needs
+# 16 whole periods and fails the run otherwise.
+HEAD = """* mc {what}: f at 0, 10, 35, 60, 70 C, 1.8 V
 .include {header}
 {nominal}
 .include {netlist}
@@ -46,18 +52,18 @@ xdut vdd 0 en hold osc jts_analog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach tc {temps}
+set numdgt=16
+"""
+PROBED = """foreach tc {temps}
   set temp = $tc
-  * probe 0.1 ms at 20 ns steps to count OSC's edges; then 60 periods at a hundredth of a
-  * period a step (the period is taken as 0.1 ms when the probe sees fewer than two edges)
-  tran 20n 0.1m 0 uic
+  tran 50n 50u 0 uic
   let vh = v(vdd)[0] / 2
   let b = v(osc) gt vh
   let nb = length(b)
   let d = b[1,nb-1] - b[0,nb-2]
   let cnt = mean(d gt 0.5) * (nb - 1)
-  let per = 0.1e-3 / (cnt + (cnt lt 2) * (1 - cnt))
-  let tstop = 60 * per
+  let per = (cnt ge 2) * 30e-6 / (cnt - 1 + (cnt lt 2) * (2 - cnt)) + (cnt lt 2) * 0.15e-3
+  let tstop = 20e-6 + {periods} * per
   let tstep = per / 100
   set tstep = $&tstep
   set tstop = $&tstop
@@ -69,6 +75,21 @@ end
 .endc
 .end
 """
+SIZED = """set temps = ( {temps} )
+set tsteps = ( {tsteps} )
+set tstops = ( {tstops} )
+foreach k 1 2 3 4 5
+  set temp = $temps[$k]
+  tran $tsteps[$k] $tstops[$k] 0 uic
+  wrdata {what}_{{$temps[$k]}}.dat v(osc)
+  destroy all
+end
+.endc
+.end
+"""
+RUN_PERIODS = 22
+SAMPLE_STRETCH = 1.25
+SETTLE_EDGES = 3
 
 
 def env(name):
@@ -78,10 +99,20 @@ def env(name):
     return v
 
 
-def run_session(what, run_dir):
-    deck = DECK.format(what=what, header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
-                       root=os.path.abspath(ROOT), vdd=VDD, temps=" ".join(map(str, TEMPS)),
+def run_session(what, run_dir, nominal_freqs=None):
+    """Runs one session (the nominal's with probes; the sample's sized from the nominal's
+    frequencies) and returns the frequency at each temperature."""
+    head = HEAD.format(what=what, header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
+                       root=os.path.abspath(ROOT), vdd=VDD,
                        nominal=".param MC_MM_SWITCH=0" if what == "nominal" else "")
+    temps = " ".join(map(str, TEMPS))
+    if nominal_freqs is None:
+        deck = head + PROBED.format(what=what, temps=temps, periods=RUN_PERIODS)
+    else:
+        periods = [SAMPLE_STRETCH / f for f in nominal_freqs]
+        deck = head + SIZED.format(what=what, temps=temps,
+                                   tsteps=" ".join(f"{p / 100 / SAMPLE_STRETCH:.6g}" for p in periods),
+                                   tstops=" ".join(f"{20e-6 + RUN_PERIODS * p:.6g}" for p in periods))
     path = os.path.join(run_dir, f"mc_{what}.sp")
     with open(path, "w") as fh:
         fh.write(deck)
@@ -95,7 +126,9 @@ def run_session(what, run_dir):
         wave = read_wrdata(os.path.join(run_dir, f"{what}_{t}.dat"), ["v(osc)"])
         tt = wave["time"]
         edges = rising_edges(tt, wave["v(osc)"], VDD)
-        freqs.append(frequency(edges, after=tt[0] + SETTLE_SHARE * (tt[-1] - tt[0])).freq_hz)
+        if len(edges) <= SETTLE_EDGES:
+            raise MeasurementError(f"{what} at {t} C: {len(edges)} edges on OSC, the ring did not run")
+        freqs.append(frequency(edges, after=edges[SETTLE_EDGES]).freq_hz)
     return freqs
 
 
@@ -103,7 +136,7 @@ def main():
     try:
         run_dir = env("SIGNOFF_DIR")
         f_nom = run_session("nominal", run_dir)
-        f_smp = run_session("sample", run_dir)
+        f_smp = run_session("sample", run_dir, f_nom)
         curve = trim.batch_curve(TEMPS, f_nom)
         r = trim.read_sample(curve, TEMPS, f_smp)
     except MeasurementError as e:

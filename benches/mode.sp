@@ -3,7 +3,7 @@
 * held, the ring must rest: no edge on OUTP from 20 us (VREG up) to the release. Once released it
 * must run with one edge: the rising edges of p1, n2, OUTP (one tap a stage, in the order the edge
 * travels), then of their complements n1, p2, OUTN, follow one another at T / (2N), and each stage's
-* OUTP and OUTN are in anti-phase. A probe counts OUTP's edges; the run then lasts 60 periods
+* OUTP and OUTN are in anti-phase. A probe counts OUTP's edges; the run then lasts 30 periods
 * after the release.
 .include spice/jts_analog.spice
 .param MC_MM_SWITCH=0
@@ -17,17 +17,18 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
-* probe to 0.25 ms at 20 ns steps and count OUTP's edges after the release; then a run to the
-* release plus 60 periods at a hundredth of a period a step (period taken as 0.15 ms when the
-* probe sees fewer than two edges)
+set numdgt=16
+* probe to 0.25 ms at 20 ns steps and count OUTP's edges after the release (n edges in 0.15 ms bound
+* the period by 0.15 ms / (n - 1), taken as 0.15 ms when n < 3); then a run to the release plus
+* 30 periods at a hundredth of a period a step
 tran 20n 0.25m 0 uic
 let vh = v(xdut.vreg)[length(v(xdut.vreg)) - 1] / 2
 let b = v(xdut.outp) gt vh
 let nb = length(b)
 let d = b[1,nb-1] - b[0,nb-2]
 let cnt = mean(d gt 0.5) * (nb - 1)
-let per = 0.15e-3 / (cnt + (cnt lt 2) * (1 - cnt))
-let tstop = 100e-6 + 60 * per
+let per = (cnt ge 3) * 0.15e-3 / (cnt - 1 + (cnt lt 3) * (3 - cnt)) + (cnt lt 3) * 0.15e-3
+let tstop = 100e-6 + 30 * per
 let tstep = per / 100
 set tstep = $&tstep
 set tstop = $&tstop

@@ -20,8 +20,8 @@ from jts.mode import MIN_PERIODS as MODE_MIN_PERIODS  # noqa: E402
 from jts.temp_equiv import line_sensitivity, sensitivity, shift_c  # noqa: E402
 from jts.wakeup import wakeup_time  # noqa: E402
 
-# Settling: edges before this share of a run are not used (the run is at least 40 rising edges
-# long, so at least 26 whole periods remain).
+# Settling: edges before this share of a run are not used (a run is at least 30 periods
+# long, so at least 18 whole periods remain).
 SETTLE_SHARE = 1.0 / 3.0
 
 

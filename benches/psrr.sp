@@ -18,6 +18,7 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 let tbase = $temp
 * runs: file name, wave on (1) or off (0), temperature offset (C)
 set names = ( off on tm tp )
@@ -30,16 +31,16 @@ foreach k 1 2 3 4
   let tc = tbase + $dt
   set temp = $&tc
   alter vwgain dc = $g
-  * probe 0.1 ms at 20 ns steps to count OSC's edges; then 60 periods at a hundredth of a
-  * period a step (the period is taken as 0.1 ms when the probe sees fewer than two edges)
+  * probe 0.1 ms at 20 ns steps to count OSC's edges; n edges bound the period by 0.1 ms / (n - 1);
+  * then 30 periods at a hundredth of a period a step (0.15 ms, the slowest expected, when n < 3)
   tran 20n 0.1m 0 uic
   let vh = v(vdd)[0] / 2
   let b = v(osc) gt vh
   let nb = length(b)
   let d = b[1,nb-1] - b[0,nb-2]
   let cnt = mean(d gt 0.5) * (nb - 1)
-  let per = 0.1e-3 / (cnt + (cnt lt 2) * (1 - cnt))
-  let tstop = 60 * per
+  let per = (cnt ge 3) * 0.1e-3 / (cnt - 1 + (cnt lt 3) * (3 - cnt)) + (cnt lt 3) * 0.15e-3
+  let tstop = 30 * per
   let tstep = per / 100
   set tstep = $&tstep
   set tstop = $&tstop

@@ -17,6 +17,7 @@ xdut vdd 0 en hold osc jts_analog
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 tran 20n 2.01m 0 uic
 wrdata wakeup.dat v(osc) v(xdut.vreg) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.p2) v(xdut.xcore.xring.n2) v(xdut.outp) v(xdut.outn)
 .endc
