@@ -26,7 +26,7 @@ xtop vdd 0 en start clk_ref rst_n 0 0 0 0 tm2 0 busy done err
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-tran 0.1u 4.5m 0 uic
+tran 0.1u 5m 0 uic
 let last = length(time) - 1
 let vh = v(vdd)[0] / 2
 let n_osc = 0
