@@ -1,8 +1,9 @@
 # jalthermosc
 
 jalthermosc is a power-gated temperature-sensor hard macro for a SKY130 microcontroller. A ring
-oscillator of super cut-off contention-free (SCCF) differential delay cells runs on a rail that a
-three-transistor header of the kit's native NMOS regulates; its frequency rises exponentially with
+oscillator of super cut-off contention-free (SCCF) differential delay cells runs from a
+three-transistor header of the kit's native NMOS, a twice-cascoded native current source that sets
+the ring's current (VREG settles near 0.47 V); its frequency rises exponentially with
 temperature. A cross-coupled level shifter brings it to 1.8 V logic, and a uniform-resolution
 frequency-to-digital converter (SystemVerilog, for sky130_fd_sc_hd) counts it against the chip's
 32.768 kHz clock. A long-channel PMOS switch powers the analog part down. Firmware turns the two
@@ -21,7 +22,7 @@ figure and reason.
   |
  [jts_pswitch]  long-L PMOS + gate driver              <- EN
   | VDDSW
- [jts_header]   3 native NMOS -> VREG (~0.5 V)          \
+ [jts_header]   3 native NMOS, cascoded current source  \
   | VREG                                                  > jts_core (to be drawn)
  [jts_ring]     3 x jts_sccf_cell, HOLD start-up         /  <- HOLD (from the converter)
   | OUTP/OUTN (VREG swing)
@@ -39,7 +40,33 @@ locked limits' copy, the pending list), `docs/` (review table, design-failure no
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **schematic** view (nothing is drawn yet), from `signoff sim
+signoff/jalthermosc.toml BENCH --corner CORNER` runs of the circuits of commit 2a27cb0 (the blocks
+and benches as they stand, but for later run-length changes), one bench at a time. The rows'
+verdicts at every corner are the CI run's (`signoff run`, printed by `.ci/run`); what is unmet or
+not built is in `signoff/pending`.
+
+| figure (specification row) | value | corner | limit | bench |
+|---|---|---|---|---|
+| converter against OSC (project row typ_conversion) | 0.37 counts (N_OSC 442, N_REF 113: 128.17 kHz against 128.07 kHz on OSC) | tt | <= 1 count | typ |
+| conversion time, START taken to DONE | 3.57 ms | tt | (model rows later) | typ |
+| oscillator frequency f, on OSC | 128.2 kHz | tt | plan: 120-160 kHz | linesens (1.8 V) |
+| slope S = d ln f/dT | 3.96 %/C | tt | plan: 3.0-4.0 %/C | linesens |
+| VREG at 0, 27, 70 C (1.8 V) | 0.449, 0.475, 0.527 V | tt | - | header |
+| VREG at 1.6, 2.0 V (27 C) | 0.4750, 0.4751 V | tt | - | header |
+| VREG settling from EN (into its ripple band, 35 mV) | 0.12 ms | tt | project row vreg_settle: <= 0.4 ms | header |
+| line sensitivity (line_sensitivity) | 0.10 C/V | tt | <= 2.0 C/V | linesens |
+| supply shift (supply_rejection) | 0.003 C | tt | <= 0.3 C | psrr |
+| wake-up (wakeup) | 0.135 ms; 0.276 ms | tt; ss_cold | <= 1.0 ms | wakeup |
+| powered-down current (powered_down_current) | 0.21 nA | ff_hot | <= 2.0 nA | idle |
+| active current, analog (active_current) | 24.8 nA | tt | <= 100 nA | active |
+| ring mode from zero state (project rows ring_mode, ring_hold) | one edge, no edge while held | tt | one edge; 0 | mode |
+| inaccuracy after trim, one sample (inaccuracy) | -0.27 C and -0.23 C (two samples) | tt | 3 sigma of 30 within +-2.0 C | mc |
+| resolution spread, conversion time, model agreement | not built (model) | - | 25 %, 10 ms, 2 % | - |
+
+The mismatch row's 30 samples at each corner, and every row at ss_cold and ff_hot, are judged in
+CI; the frequency at ss_cold is about 10.4 kHz and at ff_hot about 0.96 MHz (scratch runs of the
+ring with the level shifter, schematic).
 
 ## Commands
 
