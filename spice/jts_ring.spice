@@ -4,7 +4,7 @@
 * ring moves each period sets t_d ~ 1.3 us, ~130 kHz.
 * Node capacitance: each output drives the next cell's m1 and m7 gates and its own m3/m5/m6 gates
 * and drains, about 10-12 fF (schematic estimate from the sizes); the last cell's outputs also carry
-* the level shifter's input (~2 fF) and the wiring still to be drawn (estimated 3 fF per node, below).
+* the level shifter's input (~1 fF) and the wiring still to be drawn (estimated 3 fF per node, below).
 * HOLD (VDD-level logic, low = hold): cell 1's OUTP is pulled to VSS and its OUTN to VREG, so
 * every node of the ring rests in one defined state with the single conflict at cell 1; releasing
 * HOLD lets exactly one edge go round (design review R3). OUTN is pulled up as well, since with
