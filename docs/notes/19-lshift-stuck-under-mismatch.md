@@ -1,0 +1,15 @@
+# Under mismatch at ss_cold the level shifter can stay stuck high
+
+Seen: in the CI run of commit 547a1a8 (`signoff run`, schematic), mismatch samples 17 and 25 of
+30 at ss_cold gave no inaccuracy figure: "sample at 0 C: 1 edges on OSC, the ring did not run". A
+rerun of sample 17's session (its own header, the cells and signoff's start-up file) saved the
+ring's nodes: OUTP and OUTN toggle with a ~90 us period, while OSC stays at 1.8 V for the whole
+2.7 ms. The nominal circuit, and 28 of the 30 samples, run at the same corner.
+
+Cause (not yet confirmed by a run of the shifter alone): at ss_cold the ring's edges are ~10 us
+long and the input device barely beats its keeper (1/8 of its on-current at the corner, by the
+block's own comments); the sample's mismatch tips that balance, so the latch never regenerates.
+
+Fix: not done in this issue. The shifter needs margin against its keeper under mismatch (a larger
+input-to-keeper ratio or a keeper that is released by the state bit), checked with mismatch on at
+ss_cold. The inaccuracy row stays in signoff/pending until then.
