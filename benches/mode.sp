@@ -1,6 +1,7 @@
 * mode: the ring's mode from exact zero state, mismatch off (design review R3; schematic view).
 * Every node starts at 0 V (uic) with VDD and EN already high; HOLD is released at 100 us. While
-* held, the ring must rest: no edge on OUTP from 20 us (VREG up) to the release. Once released it
+* held, the ring must rest: no rising edge on any ring node from 50 us (the held state reached from
+* zero state) to the release. Once released it
 * must run with one edge: the rising edges of p1, n2, OUTP (one tap a stage, in the order the edge
 * travels), then of their complements n1, p2, OUTN, follow one another at T / (2N), and each stage's
 * OUTP and OUTN are in anti-phase. A probe counts OUTP's edges; the run then lasts 30 periods

@@ -66,9 +66,10 @@ INV = [RING.format("n1"), RING.format("p2"), "v(xdut.outn)"]
 
 
 # The mode bench holds the ring from the start to this time (benches/mode.sp); edges are counted
-# from HELD_FROM_S, once VREG is up.
+# from HELD_FROM_S, once the held state has settled (from zero state the nodes take ~22 us to
+# reach it at ss_cold: OUTN rose at 21.6 us in the CI run of commit 547a1a8).
 HOLD_RELEASE_S = 100e-6
-HELD_FROM_S = 20e-6
+HELD_FROM_S = 50e-6
 
 
 def bench_mode(d):
