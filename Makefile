@@ -6,7 +6,7 @@ CONFIG := signoff/jalthermosc.toml
 PYTHON ?= python3
 FDC_VVP := build/fdc/jts_fdc.vvp
 
-.PHONY: typ corners mc layout model fdc fdc-sim datasheet test not-built
+.PHONY: typ corners mc layout model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
 $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh

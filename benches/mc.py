@@ -127,7 +127,8 @@ def run_session(what, run_dir, nominal_freqs=None):
         tt = wave["time"]
         edges = rising_edges(tt, wave["v(osc)"], VDD)
         if len(edges) <= SETTLE_EDGES:
-            raise MeasurementError(f"{what} at {t} C: {len(edges)} edges on OSC, the ring did not run")
+            raise MeasurementError(f"{what} at {t} C: {len(edges)} edges on OSC (the ring or the "
+                                   "level shifter stopped)")
         freqs.append(frequency(edges, after=edges[SETTLE_EDGES]).freq_hz)
     return freqs
 
