@@ -17,7 +17,7 @@ fdc-sim: $(FDC_VVP)
 
 # The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz.
 typ: $(FDC_VVP)
-	signoff sim $(CONFIG) typ --corner tt
+	signoff sim $(CONFIG) macro --corner tt
 
 # Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
 mc:

@@ -130,7 +130,7 @@ def bench_psrr(d):
 
 
 F_REF_HZ = 32768.0
-TYP_PRESCALER = 1  # TRIM_P = 00 in benches/typ.sp
+TYP_PRESCALER = 1  # TRIM_P = 00 in benches/macro.sp
 
 
 def read_printed(path, names):
@@ -152,15 +152,15 @@ def read_printed(path, names):
     return values
 
 
-def bench_typ(d):
-    c = read_printed(os.path.join(d, "typ_counts.txt"), ["n_osc", "n_ref", "done_end", "err_end"])
+def bench_macro(d):
+    c = read_printed(os.path.join(d, "macro_counts.txt"), ["n_osc", "n_ref", "done_end", "err_end"])
     if c["err_end"] or not c["done_end"]:
         raise MeasurementError(f"the conversion did not end with DONE (DONE {c['done_end']:g}, "
                                f"ERR {c['err_end']:g})")
     if c["n_ref"] <= 0 or c["n_osc"] <= 0:
         raise MeasurementError(f"empty counts: N_OSC {c['n_osc']:g}, N_REF {c['n_ref']:g}")
     f_conv = TYP_PRESCALER * c["n_osc"] / c["n_ref"] * F_REF_HZ
-    wave = read_wrdata(os.path.join(d, "typ.dat"), ["v(osc)", "v(busy)", "v(done)", "v(xtop.xana.vreg)"])
+    wave = read_wrdata(os.path.join(d, "macro.dat"), ["v(osc)", "v(busy)", "v(done)", "v(xtop.xana.vreg)"])
     t, vdd = wave["time"], corner_vdd()
     busy_rise = rising_edges(t, wave["v(busy)"], vdd)
     done_rise = rising_edges(t, wave["v(done)"], vdd)
@@ -170,7 +170,7 @@ def bench_typ(d):
     f_wave = frequency(rising_edges(t, wave["v(osc)"], vdd), after=busy_rise[0],
                        before=done_rise[0]).freq_hz
     n_fast = max(c["n_osc"] * TYP_PRESCALER, c["n_ref"])
-    emit("typ_conversion_err_counts", n_fast * abs(f_conv / f_wave - 1.0))
+    emit("conversion_err_counts", n_fast * abs(f_conv / f_wave - 1.0))
     emit("n_osc", c["n_osc"])
     emit("n_ref", c["n_ref"])
     emit("freq_conv_hz", f_conv)
@@ -202,7 +202,7 @@ def bench_header(d):
     emit("vreg_ripple_mv", 1e3 * float(v[tail].max() - v[tail].min()))
 
 
-BENCHES = {"typ": bench_typ, "header": bench_header, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
+BENCHES = {"macro": bench_macro, "header": bench_header, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
            "linesens": bench_linesens, "psrr": bench_psrr}
 
 

@@ -8,7 +8,7 @@
 * and a change of VDDSW reaches mf's current only through two DIBL factors (line sensitivity, supply
 * rejection). No bias branch and no VREG capacitor: the header's whole current is the ring's, and
 * VREG charges at I / C in microseconds (wake-up). The regulated quantity is the ring's current;
-* design review R4's slow follower is gone (see docs/notes).
+* design review R4's slow follower is gone (see doc/notes).
 * Native devices: nfet_05v0_nvt for mf (its threshold, ~0.25 V at L = 0.9 um, puts VGS = 0 in
 * subthreshold, where d ln I/dT is 3-5 %/C); nfet_03v3_nvt (threshold near 0 V, L <= 0.9 um in the
 * kit's bins) for the cascodes, whose negative VGS at nA gives them their headroom.

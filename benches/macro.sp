@@ -1,11 +1,11 @@
-* typ: the whole macro at typical (schematic view): enable, wake, then one conversion against a
+* macro: the whole macro at the corner (schematic view): enable, wake, then one conversion against a
 * 32.768 kHz bench reference. jts_top is the analog top and the converter's RTL through ngspice's
 * d_cosim (Icarus); the converter's compiled file comes from `make fdc-sim` (build/fdc/jts_fdc.vvp).
 * EN rises at 10 us; START rises at 60 us, during the wake sequence, so it stays pending until the
 * wake ends (33 reference cycles after EN), and falls at 1.2 ms, after BUSY has risen. Trim words:
 * P = 1 (TRIM_P = 00), M = 32 (TRIM_M = 0100). The post script compares the converter's frequency,
 * f = P N_OSC / N_REF x 32768 Hz, with OSC's own over the conversion (BUSY high until DONE), in
-* counts of the faster counter: typ_conversion_err_counts.
+* counts of the faster counter: conversion_err_counts.
 .include spice/jts_analog.spice
 .include spice/jts_top.spice
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let done_end = v(done)[last] gt vh
 let err_end = v(err)[last] gt vh
-print n_osc n_ref done_end err_end > typ_counts.txt
-wrdata typ.dat v(osc) v(busy) v(done) v(xtop.xana.vreg)
+print n_osc n_ref done_end err_end > macro_counts.txt
+wrdata macro.dat v(osc) v(busy) v(done) v(xtop.xana.vreg)
 .endc
 .end

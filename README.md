@@ -36,7 +36,7 @@ figure and reason.
 f = P x N_OSC / N_REF x 32768 Hz. Files: `spice/` (one block a file), `rtl/` (converter and its
 LUT), `benches/` (plain ngspice decks and their post scripts; `mc.py` is a command bench),
 `jts/` (the Python measurement package) and `tests/`, `signoff/` (the sign-off configuration, the
-locked limits' copy, the pending list), `docs/` (review table, design-failure notes).
+locked limits' copy, the pending list), `doc/` (the review table, design-failure notes).
 
 ## Results
 
