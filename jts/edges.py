@@ -9,6 +9,8 @@ before it left the band. A waveform that starts inside the band has no edge
 until it has first been outside it.
 """
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from .errors import InputError, MeasurementError
@@ -62,3 +64,56 @@ def rising_edges(t, v, vdd, hysteresis=HYSTERESIS):
 def falling_edges(t, v, vdd, hysteresis=HYSTERESIS):
     """Falling crossings of half the supply `vdd`."""
     return crossings(t, v, vdd / 2.0, hysteresis * vdd, rising=False)
+
+
+TRANSITION_LOW = 0.1   # the 10-90 % transition
+TRANSITION_HIGH = 0.9
+TRANSITION_BAND = 0.02  # hysteresis around each level, of the supply
+
+
+@dataclass(frozen=True)
+class Transitions:
+    rise_s: np.ndarray  # each full rising swing's time from the low to the high level
+    fall_s: np.ndarray  # each full falling swing's time from the high to the low level
+
+    @property
+    def worst_s(self):
+        """The longest transition, rising or falling."""
+        return float(max(self.rise_s.max(), self.fall_s.max()))
+
+
+def transitions(t, v, vdd, after=None, low=TRANSITION_LOW, high=TRANSITION_HIGH,
+                band=TRANSITION_BAND):
+    """10-90 % transition times of a logic waveform that swings from 0 to `vdd`.
+
+    A rising transition runs from the last upward crossing of low x vdd to the
+    upward crossing of high x vdd that completes the swing (each level with a
+    band of +-band x vdd against noise); a falling one from high down to low.
+    Only swings that start after `after` count. A swing that never reaches the
+    far level is not a transition. No complete swing of either kind raises."""
+    t, v = _check_waveform(t, v)
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"transition levels must satisfy 0 < low < high < 1, got "
+                               f"{low} and {high}")
+    if not vdd > 0:
+        raise MeasurementError(f"the supply must be positive, got {vdd}")
+    h = band * vdd
+    out = {}
+    for rising in (True, False):
+        start_level, end_level = (low, high) if rising else (high, low)
+        starts = crossings(t, v, start_level * vdd, h, rising)
+        ends = crossings(t, v, end_level * vdd, h, rising)
+        if after is not None:
+            starts = starts[starts > after]
+        # each end pairs with the last start before it, if no other end lies between them
+        k = np.searchsorted(starts, ends, side="right") - 1
+        ok = k >= 0
+        ends, k = ends[ok], k[ok]
+        first = np.ones(len(k), dtype=bool)
+        first[1:] = k[1:] != k[:-1]
+        out[rising] = ends[first] - starts[k[first]]
+    for rising, name in ((True, "rising"), (False, "falling")):
+        if len(out[rising]) == 0:
+            raise MeasurementError(f"no complete {name} swing between {low:g} and {high:g} of "
+                                   f"{vdd:g} V" + (f" after {after:g} s" if after is not None else ""))
+    return Transitions(out[True], out[False])

@@ -64,3 +64,27 @@ def window_mean(t, y, start, end):
     tw = np.concatenate(([start], t[inside], [end]))
     yw = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
     return float(np.sum((yw[1:] + yw[:-1]) * np.diff(tw)) / 2.0 / (end - start))
+
+
+def settled_frequency(edges, start, end, settle_edges, periods=None, min_periods=MIN_PERIODS):
+    """The frequency of one segment of a run: of the rising edges after `start`
+    and not after `end`, the first `settle_edges` are left out (settling), and
+    the rest give whole periods over their total time (with `periods`, exactly
+    the first that many). Fewer than `min_periods` periods left raise."""
+    if settle_edges < 0 or int(settle_edges) != settle_edges:
+        raise MeasurementError(f"settle_edges must be a whole number >= 0, got {settle_edges}")
+    e = edges_in_window(edges, start, end)
+    need = max(min_periods, periods or 0)
+    if len(e) - int(settle_edges) - 1 < need:
+        raise MeasurementError(
+            f"{len(e)} edges between {start:g} and {end:g} s: after {settle_edges} settling "
+            f"edges, {max(len(e) - int(settle_edges) - 1, 0)} whole periods, at least {need} needed"
+        )
+    e = e[int(settle_edges):]
+    return frequency(e, after=-np.inf, min_periods=min_periods, periods=periods)
+
+
+def charge_per_period(t, i, f):
+    """The charge that a current i(t) carries in one period, averaged over the
+    whole periods of the Frequency f: mean current over them divided by f."""
+    return window_mean(t, i, f.first_edge_s, f.last_edge_s) / f.freq_hz
