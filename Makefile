@@ -5,8 +5,9 @@
 CONFIG := signoff/jalthermosc.toml
 PYTHON ?= python3
 FDC_VVP := build/fdc/jts_fdc.vvp
+JOBS ?= 4
 
-.PHONY: typ corners mc layout model fdc fdc-sim datasheet test
+.PHONY: typ corners mc lshift-mc layout model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
 $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
@@ -24,6 +25,11 @@ mc:
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
 	signoff sim $(CONFIG) mc --corner tt --samples 30
 	signoff sim $(CONFIG) mc --corner ff_hot --samples 30
+
+# The level shifter under mismatch, outside CI (design review F1): 200 fixed-seed samples of the
+# analog top at ss and ff, 0 and 70 C, 1.8 V, each counting OSC's edges against the ring's.
+lshift-mc:
+	signoff run signoff/lshift_mc.toml -j $(JOBS)
 
 # The tests: the measurement package's, then every check of the sign-off configuration.
 test: $(FDC_VVP)

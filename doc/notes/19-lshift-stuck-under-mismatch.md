@@ -14,6 +14,10 @@ Cause (not yet confirmed by a run of the shifter alone): at ss_cold the ring's e
 long and the input device barely beats its keeper (1/8 of its on-current at the corner, by the
 block's own comments); the sample's mismatch tips that balance, so the latch never regenerates.
 
-Fix: not done in this issue. The shifter needs margin against its keeper under mismatch (a larger
+Fix (in the issue that followed): the keeper design was replaced by a ratio-free shifter with no
+state bit, in which every deciding node is pulled by the on input against the off input or a copy
+of the complementary input's current (notes 21 to 23), and its edges were counted against the
+ring's for 200 mismatch samples at ss and ff, 0 and 70 C (make lshift-mc). What the first cut's
+note planned instead: The shifter needs margin against its keeper under mismatch (a larger
 input-to-keeper ratio or a keeper that is released by the state bit), checked with mismatch on at
 ss_cold. The inaccuracy row stays in signoff/pending until then.
