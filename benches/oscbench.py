@@ -30,11 +30,14 @@ How a session runs (one ngspice process, one transient a run, each run at its ow
   2.0 V in one transient) or switch the supply wave on (supply rejection: without and with the wave
   in one transient); the step or switch follows a 1 us ramp (the wave keeps its own 5 ns edges), and
   each segment is measured after its own settling edges.
-- Step. The step is the simulator's own, error-controlled; its maximum is tied to the period:
-  1/STEPS_PER_PERIOD of the period that the bench knows (mc's sample: its nominal's), else of the
-  mean period of the session's run before it (its length over its edges) scaled to this run's
-  temperature on the short side; a session's first run, which has no period yet, takes
-  1/STEPS_PER_PERIOD of the slowest period that the plan allows (1 / FLOOR_HZ).
+- Step. The step is the simulator's own, error-controlled; its maximum is tied to the period,
+  1/STEPS_PER_PERIOD of it, loose enough that the error control, not the maximum, sets the step
+  everywhere: a maximum that binds on some runs and not on others (a twentieth of a period from
+  estimates that miss by tens of percent) moved the inaccuracy figure by 0.03 C (doc/notes). The
+  period is the one that the bench knows (mc's sample: its nominal's), else the mean period of the
+  session's run before it (its length over its edges) scaled to this run's temperature on the
+  short side; a session's first run, which has no period yet, takes the slowest period that the
+  plan allows (1 / FLOOR_HZ).
 - Bound. A run whose counter never ends it (a stopped ring or level shifter) ends at its bound,
   BOUND_PERIODS times its count of the longest period expected, and fails (mode: ring_mode_ok = 0).
 - Precision. The deck's error control is the tighter, option by option, of signoff's [spice]
@@ -43,9 +46,10 @@ How a session runs (one ngspice process, one transient a run, each run at its ow
 Proof of settling (the specification, Figures, "Settled"): with JTS_BENCH_CHECK=long every segment
 lasts twice as long (twice the settling edges and twice the measured periods; where the figure
 takes an exact count of periods, that count after a settling twice the segment's length less it);
-with JTS_BENCH_CHECK=half the maximum step is halved and reltol and chgtol are divided by 8 (the
-error-controlled step of a second-order method scales with the cube root of the tolerance, so it
-halves too). doc/notes record the figures of both against the plain run. It is never a CI run.
+with JTS_BENCH_CHECK=half the maximum step is halved; with JTS_BENCH_CHECK=tol reltol and chgtol are
+divided by 8, which halves the error-controlled step of a second-order method (it scales with the
+cube root of the tolerance). doc/notes record each bench's figures under the three against the
+plain run. They are never CI runs.
 """
 
 import dataclasses
@@ -61,7 +65,7 @@ from jts import trim  # noqa: E402
 from jts.cli import emit, report_ring_mode  # noqa: E402
 from jts.edges import rising_edges, transitions  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
-from jts.freq import charge_per_period, settled_frequency, window_mean  # noqa: E402
+from jts.freq import MIN_PERIODS, charge_per_period, settled_frequency, window_mean  # noqa: E402
 from jts.io import read_wrdata  # noqa: E402
 from jts.mode import MIN_PERIODS as MODE_MIN_PERIODS  # noqa: E402
 from jts.segments import windows  # noqa: E402
@@ -70,10 +74,11 @@ from jts.wakeup import wakeup_time  # noqa: E402
 
 # --- run lengths, by count of OSC's rising edges
 SETTLE_EDGES = 3      # left out at the start of each segment (doc/notes: settled from the first)
-PERIODS = 16          # whole periods measured in each segment
+PERIODS = 8           # whole periods measured in each segment (the period repeats within 1e-4)
 PSRR_PERIODS = 16     # the specification, supply_shift_c: the frequency over 16 periods
+ACTIVE_PERIODS = 16   # the specification, active_current_na: at least 16 whole periods
 MODE_PERIODS = 8      # the mode bench: whole periods after settling (its check needs 4)
-STEPS_PER_PERIOD = 20
+STEPS_PER_PERIOD = 5
 FLOOR_HZ = 8e3        # the slowest frequency that the plan allows (architecture: ss_cold >= 8 kHz)
 BOUND_PERIODS = 3.0   # a run's bound: this many times its count of the longest period expected
 SLOPE_FAST = 0.06     # 1/C: scales a period to a hotter run's, on the short side (S <= 6 %/C)
@@ -91,12 +96,23 @@ WAVE_EDGE_S = 5e-9
 SUPPLIES = (1.6, 1.8, 2.0)    # line sensitivity (the specification, line_sensitivity_c_per_v)
 
 # Precision of the runs. The ring's nodes move a few fC an edge, below ngspice's default chgtol
-# (1e-14 C), so at the default the step is not error-controlled on them and the frequency follows
-# the maximum step; with gear and chgtol = 1e-16 it does not (doc/notes give the figures).
-PRECISION = {"method": "gear", "reltol": 1e-4, "chgtol": 1e-16}
+# (1e-14 C): at the default the step is not error-controlled on them, and the frequency wanders by
+# about 3e-3 from segment to segment (line sensitivity at tt: 0.36 C/V, and 0.51 C/V in a run twice
+# as long); at chgtol 1e-15 still 0.12 against 0.06 C/V. With chgtol = 1e-16 the figures hold
+# within 0.003 C under every check (doc/notes).
+PRECISION = {"method": "gear", "reltol": 1e-3, "chgtol": 1e-16}
 # ngspice lowers trtol from 7 to 1 when a deck has XSPICE devices (here only the edge counter, whose
 # bridges read OSC and drive the control signals): xtrtol keeps the default 7.
 XTRTOL = 7
+# OSC's edges last a fraction of a nanosecond: the run that measures their 10-90 % transitions
+# (freq's "edge" run, a few periods) resolves them with a tighter error control (doc/notes).
+EDGE_PRECISION = {"method": "gear", "reltol": 1e-4, "chgtol": 1e-16}
+EDGE_PERIODS = 4
+# The wake-up figure and the header's settling band judge periods and VREG to 1 %: their long runs
+# from zero state (2 ms of a 1 MHz ring at ff_hot) take chgtol = 1e-15, where the periods at ff_hot
+# scatter by 8e-4 rms (4e-3 at most); at 3e-15 by 6e-3 rms and at 1e-14 by 1.3e-2, which no
+# longer settles within 1 % (doc/notes).
+WAKE_PRECISION = {"method": "gear", "reltol": 1e-3, "chgtol": 1e-15}
 
 COUNTER_DIVIDE = 2_000_000  # the counters' d_fdiv: rises at the n-th edge and stays high
 UNUSED_COUNT = COUNTER_DIVIDE // 4
@@ -118,8 +134,8 @@ def env_float(name):
 
 def check_mode():
     mode = os.environ.get("JTS_BENCH_CHECK", "")
-    if mode not in ("", "long", "half"):
-        raise MeasurementError(f"JTS_BENCH_CHECK = {mode!r}: it is long, half or unset")
+    if mode not in ("", "long", "half", "tol"):
+        raise MeasurementError(f"JTS_BENCH_CHECK = {mode!r}: it is long, half, tol or unset")
     return mode
 
 
@@ -160,6 +176,7 @@ class Run:
     start: str = "held"       # "held": operating point, HOLD low, released at RELEASE_S; "zero"
     period_s: float = None    # the expected period where the bench knows it
     end_s: float = None       # a fixed length (no segments)
+    precision: dict = None    # this run's own error control, in place of PRECISION
 
     def __post_init__(self):
         if self.start not in ("held", "zero"):
@@ -190,19 +207,21 @@ def options_of(header_text):
     return found
 
 
-def precision(header_text, mode=""):
-    """The tighter, option by option, of signoff's options and PRECISION; /8 under the half check."""
+def precision(header_text, mode="", own=None):
+    """The tighter, option by option, of signoff's options and `own` (PRECISION); reltol and
+    chgtol / 8 under the tol check."""
+    own = own or PRECISION
     given = options_of(header_text)
     method = given.get("method", "trap").lower()
-    out = {"method": "gear" if "gear" in (method, PRECISION["method"]) else method}
+    out = {"method": "gear" if "gear" in (method, own["method"]) else method}
     for k in ("reltol", "chgtol"):
-        v = PRECISION[k]
+        v = own[k]
         if k in given:
             try:
                 v = min(v, float(given[k]))
             except ValueError:
                 raise MeasurementError(f"signoff's header gives {k} = {given[k]!r}, not a number") from None
-        out[k] = v / 8 if mode == "half" else v
+        out[k] = v / 8 if mode == "tol" else v
     return out
 
 
@@ -349,6 +368,9 @@ class Session:
                   else f"{run.end_s:g} s")]
         out += [f"alterparam {k} = {v}" for k, v in self.params(run, nseg).items()]
         out += ["reset", "delete all", f"set temp = {run.temp:g}"]
+        if run.precision:  # reset has restored the deck's options; this run tightens them
+            prec = precision(open(self.header).read(), self.mode, run.precision)
+            out.append("option " + " ".join(f"{k}={v}" for k, v in prec.items()))
         out += step_and_bound(run, previous, self.mode)
         if run.segments:
             out.append(f"stop when v(jts_seg{len(run.segments)}) > 0.95")
@@ -438,11 +460,12 @@ class Record:
         return float(self.wave["v(vdd)"][m].mean())
 
     def freq(self, k=0):
-        """Segment k's frequency after its settling edges."""
+        """Segment k's frequency after its settling edges (at least its measured periods)."""
         seg = self.run.segments[k]
         a, b = self.windows[k]
         edges = rising_edges(self.t, self.wave["v(osc)"], self.vdd_in(k))
-        return settled_frequency(edges, a, b, seg.settle, periods=seg.measured if seg.exact else None)
+        return settled_frequency(edges, a, b, seg.settle, periods=seg.measured if seg.exact else None,
+                                 min_periods=min(seg.measured, MIN_PERIODS))
 
     def mean(self, column, f):
         """The mean of a vector over the whole periods of the Frequency f."""
@@ -466,12 +489,14 @@ def bench_freq(d):
     extra = sorted((t for t in (0.0, 27.0, 70.0) if abs(t - temp) > 1e-9), key=lambda t: abs(t - temp))
     runs = [held("t", temp, vdd), held("tm", temp - 2.5, vdd), held("tp", temp + 2.5, vdd)]
     runs += [held(f"{t:g}c", t, vdd) for t in extra]
+    runs.append(Run("edge", temp, [Segment(vdd, periods=EDGE_PERIODS)], precision=EDGE_PRECISION))
     rec = {r.run.name: r for r in s.run(runs)}
     f = {k: r.freq() for k, r in rec.items()}
     emit("freq_hz", f["t"].freq_hz)
     emit("sens_pct_per_c", 100 * sensitivity(f["tm"].freq_hz, f["tp"].freq_hz, 5.0))
     emit("vreg_v", rec["t"].mean("v(xdut.vreg)", f["t"]))
-    tr = transitions(rec["t"].t, rec["t"].wave["v(osc)"], rec["t"].vdd_in(0), after=f["t"].first_edge_s)
+    edge = rec["edge"]
+    tr = transitions(edge.t, edge.wave["v(osc)"], edge.vdd_in(0), after=f["edge"].first_edge_s)
     emit("osc_rise_ns", 1e9 * float(tr.rise_s.max()))
     emit("osc_fall_ns", 1e9 * float(tr.fall_s.max()))
     emit("osc_transition_ns", 1e9 * tr.worst_s)
@@ -546,11 +571,11 @@ def bench_mode(d):
 
 def bench_active(d):
     """Active analog current (the specification, active_current_na): EN high, the ring running
-    after settling; the mean current from VDD into the analog top over PERIODS whole periods (the
+    after settling; the mean current from VDD into the analog top over ACTIVE_PERIODS whole periods (the
     level shifter's output stage charges OSC's load from it too)."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
     s = Session("active", d, saves=["i(bjts_sup)", "v(xdut.vreg)"])
-    rec = s.run([held("active", temp, vdd)])[0]
+    rec = s.run([Run("active", temp, [Segment(vdd, periods=ACTIVE_PERIODS)])])[0]
     f = rec.freq()
     emit("active_current_na", -1e9 * rec.mean("i(bjts_sup)", f))
     emit("freq_hz", f.freq_hz)
@@ -566,7 +591,7 @@ def bench_wakeup(d):
     t0 + 2 ms. A wrong ring mode fails the run."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
     s = Session("wakeup", d, saves=["v(xdut.vreg)"] + TAPS + INV)
-    run = Run("wakeup", temp, [], start="zero", end_s=WAKEUP_END_S + 1e-6)
+    run = Run("wakeup", temp, [], start="zero", end_s=WAKEUP_END_S + 1e-6, precision=WAKE_PRECISION)
     rec = s.run([run])[0]
     w = wakeup_time(rising_edges(rec.t, rec.wave["v(osc)"], vdd), EN_S, WAKEUP_END_S)
     vreg = float(rec.wave["v(xdut.vreg)"][-1])
@@ -590,7 +615,8 @@ def bench_header(d):
     it. VREG against temperature and supply at the corner's process: its mean over whole periods at
     0, 27 and 70 C (1.8 V) and at 1.6 and 2.0 V (27 C)."""
     s = Session("header", d, saves=["v(xdut.vreg)"])
-    runs = [Run("settle", env_float("SIGNOFF_TEMP"), [], start="zero", end_s=HEADER_END_S),
+    runs = [Run("settle", env_float("SIGNOFF_TEMP"), [], start="zero", end_s=HEADER_END_S,
+                precision=WAKE_PRECISION),
             Run("vdd", 27.0, [Segment(v) for v in SUPPLIES]), held("t0", 0.0, 1.8), held("t70", 70.0, 1.8)]
     rec = {r.run.name: r for r in s.run(runs)}
     t, v = rec["settle"].t, rec["settle"].wave["v(xdut.vreg)"]

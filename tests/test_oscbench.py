@@ -40,10 +40,12 @@ def test_precision_takes_the_tighter():
     p = oscbench.precision(".option seed=1 reltol=1e-3\n")
     assert p == {"method": "gear", "reltol": oscbench.PRECISION["reltol"],
                  "chgtol": oscbench.PRECISION["chgtol"]}
-    half = oscbench.precision(".option seed=1\n", mode="half")
+    half = oscbench.precision(".option seed=1\n", mode="tol")
     assert half["reltol"] == pytest.approx(oscbench.PRECISION["reltol"] / 8)
     with pytest.raises(MeasurementError, match="reltol = 'abc', not a number"):
         oscbench.precision(".option reltol=abc\n")
+    own = {"method": "gear", "reltol": 1e-5, "chgtol": 1e-17}
+    assert oscbench.precision(".option reltol=1e-4\n", own=own) == own
 
 
 ANALOG = """.subckt jts_analog VDD VSS EN HOLD OSC
@@ -79,7 +81,7 @@ def test_step_and_bound():
     lines = oscbench.step_and_bound(first, None)
     assert lines[0] == f"set jts_tmax = {1 / oscbench.FLOOR_HZ / oscbench.STEPS_PER_PERIOD:.6g}"
     known = Run("s", 0.0, [Segment(1.8)], period_s=10e-6)
-    assert oscbench.step_and_bound(known, first, mode="half")[0] == "set jts_tmax = 2.5e-07"
+    assert oscbench.step_and_bound(known, first, mode="half")[0] == f"set jts_tmax = {5e-6 / oscbench.STEPS_PER_PERIOD:.6g}"
     hotter = oscbench.step_and_bound(Run("h", 37.0, [Segment(1.8)]), first)
     assert f"exp({-oscbench.SLOPE_FAST * 10:.6g})" in hotter[0]   # hotter: shorter period
     colder = oscbench.step_and_bound(Run("c", 17.0, [Segment(1.8)]), first)
@@ -98,7 +100,7 @@ def test_long_check_doubles_segments(monkeypatch):
     assert plain.edges - 1 == 2 * (n_plain - 1) and plain.measured == 2 * oscbench.PERIODS
     assert exact.edges - 1 == 2 * (n_exact - 1) and exact.measured == 16
     monkeypatch.setenv("JTS_BENCH_CHECK", "twice")
-    with pytest.raises(MeasurementError, match="long, half or unset"):
+    with pytest.raises(MeasurementError, match="long, half, tol or unset"):
         oscbench.check_mode()
 
 
@@ -143,7 +145,7 @@ def test_record_unfinished_run(wrdata, tmp_path):
     path = wrdata("mode.dat", t, {"v(osc)": np.zeros(101), "v(vdd)": np.full(101, 1.8),
                                   "v(jts_seg1)": np.zeros(101)})
     run = Run("mode", 27.0, [Segment(1.8)])
-    with pytest.raises(MeasurementError, match="did not give its 20 rising edges .* stopped"):
+    with pytest.raises(MeasurementError, match=f"did not give its {run.edges} rising edges .* stopped"):
         Record(path, run)
     assert Record(path, run, finished=False).windows is None
 
