@@ -289,7 +289,7 @@ class Session:
         return probed_analog_top(open(path).read(), core_ports(open(self.netlist).read()), path)
 
     def deck(self, runs):
-        nseg = max([len(r.segments) for r in runs] + [1])
+        nseg = max(len(r.segments) for r in runs)  # 0: runs of fixed length only, no counter
         prec = precision(open(self.header).read(), self.mode)
         first = self.params(runs[0], nseg)
         supply = " + ".join(
@@ -322,17 +322,18 @@ class Session:
             "xjts_hold vdd 0 jts_hold_ctl hold jts_bench_logic",
             "xdut vdd 0 en hold osc jts_analog",
             "xjts_load osc 0 jts_osc_load",
-            "* the edge counter: OSC's rising edges; jts_segJ rises at the end of segment J and stays",
-            "ajts_cnt [osc] [jts_d_osc] jts_cnt_in",
-            ".model jts_cnt_in adc_bridge(in_low=0.6 in_high=0.9)",
         ]
-        for j in range(1, nseg + 1):
-            lines += [f"ajts_div{j} jts_d_osc jts_d_seg{j} jts_div{j}",
-                      f".model jts_div{j} d_fdiv(div_factor={COUNTER_DIVIDE} "
-                      f"high_cycles={COUNTER_DIVIDE // 2} i_count={{{COUNTER_DIVIDE + 1} - jts_n{j}}})"]
-        segs = " ".join(f"jts_d_seg{j}" for j in range(1, nseg + 1))
-        lines += [f"ajts_seg [{segs}] [{segs.replace('jts_d_seg', 'jts_seg')}] jts_seg_out",
-                  ".model jts_seg_out dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1u)"]
+        if nseg:
+            lines += ["* the edge counter: OSC's rising edges; jts_segJ rises at the end of segment J "
+                      "and stays", "ajts_cnt [osc] [jts_d_osc] jts_cnt_in",
+                      ".model jts_cnt_in adc_bridge(in_low=0.6 in_high=0.9)"]
+            for j in range(1, nseg + 1):
+                lines += [f"ajts_div{j} jts_d_osc jts_d_seg{j} jts_div{j}",
+                          f".model jts_div{j} d_fdiv(div_factor={COUNTER_DIVIDE} high_cycles="
+                          f"{COUNTER_DIVIDE // 2} i_count={{{COUNTER_DIVIDE + 1} - jts_n{j}}})"]
+            segs = " ".join(f"jts_d_seg{j}" for j in range(1, nseg + 1))
+            lines += [f"ajts_seg [{segs}] [{segs.replace('jts_d_seg', 'jts_seg')}] jts_seg_out",
+                      ".model jts_seg_out dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1u)"]
         vectors = self.vectors(nseg)
         lines += [".save " + " ".join(vectors), ".control", f"set xtrtol={XTRTOL}",
                   "set wr_singlescale", "set wr_vecnames", "set numdgt=16"]
@@ -350,11 +351,12 @@ class Session:
 
     def params(self, run, nseg):
         p, total = {}, 0
-        for j in range(1, nseg + 1):
+        for j in range(1, max(nseg, 1) + 1):
             seg = run.segments[j - 1] if j <= len(run.segments) else None
             total = total + seg.edges if seg else UNUSED_COUNT
             last = seg or (run.segments[-1] if run.segments else None)
-            p[f"jts_n{j}"] = total
+            if nseg:
+                p[f"jts_n{j}"] = total
             p[f"jts_u{j}"] = f"{last.vdd:g}" if last else env("SIGNOFF_VDD")
             p[f"jts_w{j}"] = int(last.wave) if last else 0
         p["jts_en0"] = 1 if run.start == "held" else 0

@@ -162,3 +162,25 @@ def test_record_missing_or_garbled(wrdata, tmp_path):
     bad.write_text(" time v(osc) v(vdd) v(jts_seg1) v(jts_seg2)\n 0 0 1.8 0 0\n 1e-6 0 1.8 x 0\n")
     with pytest.raises(InputError, match="non-numeric value 'x'"):
         Record(str(bad), run)
+
+
+def test_deck(monkeypatch, tmp_path):
+    """The deck: signoff's header and netlist included, the bench's options after them, one control
+    block a run; a counter only where a run has segments."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".option seed=4 method=gear\n.temp 27\n")
+    netlist.write_text(".subckt jts_core " + " ".join(PORTS) + "\n.ends\n")
+    for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(k, str(v))
+    s = oscbench.Session("linesens", str(tmp_path), probe_header=True)
+    deck = s.deck([Run("vdd", 27.0, [Segment(v) for v in (1.6, 1.8, 2.0)]), Run("tm", 24.5, [Segment(1.8)])])
+    assert deck.index(f'.include "{header}"') < deck.index(".option method=gear reltol=0.001") \
+        < deck.index(f'.include "{netlist}"')
+    assert deck.count("\nreset\n") == 2 and "stop when v(jts_seg3) > 0.95" in deck
+    assert "stop when v(jts_seg1) > 0.95" in deck and "vjts_hdr VDDSW jts_hdr_i 0" in deck
+    assert f"alterparam jts_n3 = {3 * Segment(1.8).edges}" in deck and "alterparam jts_u2 = 1.8" in deck
+    assert "set temp = 24.5" in deck and "i(v.xdut.vjts_hdr)" in deck
+    fixed = oscbench.Session("wakeup", str(tmp_path)).deck(
+        [Run("wakeup", 0.0, [], start="zero", end_s=2e-3, precision=oscbench.WAKE_PRECISION)])
+    assert "ajts_cnt" not in fixed and "stop when" not in fixed and " uic" in fixed
+    assert ".ic v(jts_vs)={jts_u1} v(vdd)={jts_u1}" in fixed and "option method=gear reltol=0.001 chgtol=1e-15" in fixed
