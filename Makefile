@@ -6,6 +6,8 @@ CONFIG := signoff/jalthermosc.toml
 PYTHON ?= python3
 FDC_VVP := build/fdc/jts_fdc.vvp
 
+CORNERS_OUT := build/corners
+
 .PHONY: typ corners mc layout model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
@@ -15,9 +17,20 @@ $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
 
 fdc-sim: $(FDC_VVP)
 
-# The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz.
-typ: $(FDC_VVP)
+# The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz
+# (bench macro, benches/macro.py, which compiles the converter's RTL into its run folder).
+typ:
 	signoff sim $(CONFIG) macro --corner tt
+
+# The same run at slow, typical and fast (the corners ss_cold, tt, ff_hot: their process and
+# passives), each at 1.6 and 2.0 V and at 0 and 70 C: twelve runs, two at a time, each with its
+# die's trim words. Their figures go into $(CORNERS_OUT)/corners.md (printed); a run without a
+# value stands there as such and fails the target.
+corners:
+	@rc=0; signoff sim $(CONFIG) macro --corner ss_cold,tt,ff_hot --at vdd=1.6,2.0 --at temp=0,70 \
+	    -j 2 --out $(CORNERS_OUT) || rc=1; \
+	$(PYTHON) benches/macro_table.py $(CORNERS_OUT) > $(CORNERS_OUT)/corners.md || rc=1; \
+	cat $(CORNERS_OUT)/corners.md; exit $$rc
 
 # Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
 mc:
@@ -31,6 +44,6 @@ test: $(FDC_VVP)
 	signoff run $(CONFIG)
 
 # Commands of the specification not built yet: each stands in signoff/pending.
-corners layout model fdc datasheet:
+layout model fdc datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2

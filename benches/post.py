@@ -129,56 +129,6 @@ def bench_psrr(d):
     emit("freq_on_hz", f["on"])
 
 
-F_REF_HZ = 32768.0
-TYP_PRESCALER = 1  # TRIM_P = 00 in benches/macro.sp
-
-
-def read_printed(path, names):
-    """Values that ngspice's `print a b > FILE` wrote as `name = number` lines."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file (the deck did not reach its print)")
-    values = {}
-    with open(path) as fh:
-        for line in fh:
-            if "=" in line:
-                k, _, v = line.partition("=")
-                try:
-                    values[k.strip()] = float(v)
-                except ValueError:
-                    raise MeasurementError(f"{path}: garbled line {line.strip()!r}")
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
-    return values
-
-
-def bench_macro(d):
-    c = read_printed(os.path.join(d, "macro_counts.txt"), ["n_osc", "n_ref", "done_end", "err_end"])
-    if c["err_end"] or not c["done_end"]:
-        raise MeasurementError(f"the conversion did not end with DONE (DONE {c['done_end']:g}, "
-                               f"ERR {c['err_end']:g})")
-    if c["n_ref"] <= 0 or c["n_osc"] <= 0:
-        raise MeasurementError(f"empty counts: N_OSC {c['n_osc']:g}, N_REF {c['n_ref']:g}")
-    f_conv = TYP_PRESCALER * c["n_osc"] / c["n_ref"] * F_REF_HZ
-    wave = read_wrdata(os.path.join(d, "macro.dat"), ["v(osc)", "v(busy)", "v(done)", "v(xtop.xana.vreg)"])
-    t, vdd = wave["time"], corner_vdd()
-    busy_rise = rising_edges(t, wave["v(busy)"], vdd)
-    done_rise = rising_edges(t, wave["v(done)"], vdd)
-    if len(busy_rise) != 1 or len(done_rise) != 1:
-        raise MeasurementError(f"expected one BUSY and one DONE rise, got {len(busy_rise)} and "
-                               f"{len(done_rise)}")
-    f_wave = frequency(rising_edges(t, wave["v(osc)"], vdd), after=busy_rise[0],
-                       before=done_rise[0]).freq_hz
-    n_fast = max(c["n_osc"] * TYP_PRESCALER, c["n_ref"])
-    emit("conversion_err_counts", n_fast * abs(f_conv / f_wave - 1.0))
-    emit("n_osc", c["n_osc"])
-    emit("n_ref", c["n_ref"])
-    emit("freq_conv_hz", f_conv)
-    emit("freq_wave_hz", f_wave)
-    emit("conv_time_ms", 1e3 * (done_rise[0] - busy_rise[0]))
-    emit("vreg_v", float(wave["v(xtop.xana.vreg)"][-1]))
-
-
 HEADER_EN_S = 10e-6     # EN's rise in benches/header.sp
 SETTLE_TOLERANCE = 0.01  # of VREG's final mean, outside its final ripple band
 FINAL_SPAN_S = 0.2e-3    # the final band: VREG's least and greatest over the run's last 0.2 ms
@@ -202,7 +152,7 @@ def bench_header(d):
     emit("vreg_ripple_mv", 1e3 * float(v[tail].max() - v[tail].min()))
 
 
-BENCHES = {"macro": bench_macro, "header": bench_header, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
+BENCHES = {"header": bench_header, "freq": bench_freq, "mode": bench_mode, "wakeup": bench_wakeup, "active": bench_active,
            "linesens": bench_linesens, "psrr": bench_psrr}
 
 

@@ -1,67 +1,14 @@
-// jts_fdc: the uniform-resolution frequency-to-digital converter of jalthermosc, for
-// sky130_fd_sc_hd. Behaviour: the architecture, sections "Macro pins (jts_top)" and
-// "Converter (rtl/jts_fdc.sv)", and the design review's R5 and R6.
-//
-// First cut: what one conversion needs. Built: wake sequencer, START handshake, trim latch,
-// prescaler, estimation window, LUT (rtl/jts_fdc_lut.svh, a first hand table), measured window
-// on edges of the slower clock, saturating counters, ERR on K < 2, on an index outside the table
-// and on a saturated counter, asynchronous clear of the oscillator domain.
-// Not built yet: the two 64-cycle watchdogs of the architecture (no reference edge for 64
-// oscillator cycles, no oscillator edge for 64 reference cycles). Until they are, a dead
-// oscillator ends a conversion with ERR only when the 16-bit reference counter saturates
-// (2.0 s after START), and a dead reference stops the reference domain, which owns BUSY, DONE
-// and ERR: BUSY stays high until EN or RST_N falls. The reference-side watchdog needs an ERR
-// path that does not wait for clk_ref, and it must count prescaled cycles with a limit above
-// f_p / f_ref (a 3 MHz ring at P = 1 gives 92 oscillator cycles per reference cycle).
-//
-// Clocks and domains
-//   ref : clk_ref, the 32.768 kHz reference. Wake sequencer, handshake, reference counter, outputs.
-//   osc : clk_p = osc / P, P = 1, 2, 4, 8 (TRIM_P) from a 3-bit prescaler on osc. Oscillator
-//         counter, estimation window, LUT, window on oscillator edges.
-//   start: one flop clocked by the START pin, which records a rising START.
-// Crossings (each says which scheme it uses)
-//   arst_n = RST_N & EN -> ref : asynchronous assertion, release through a two-flop reset
-//       synchroniser on clk_ref (rrst_q).
-//   osc_clr (ref flop) -> osc : asynchronous clear of the whole oscillator domain, release through
-//       a two-flop synchroniser on osc for the prescaler (prst_q) and a two-flop synchroniser on
-//       clk_p for the rest (orst_q).
-//   req_q (start) -> ref : two-flop synchroniser (req_s); cleared asynchronously by RST_N and
-//       from ref by req_clr_q, which the ref domain holds until it sees req_s low (four-phase
-//       handshake).
-//   cnt_r -> osc and cnt_o -> ref : the counters are also kept Gray-coded in registers and
-//       sampled by two-flop synchronisers in the other domain (fr_s, fo_s); a Gray count moves
-//       one bit a step, so a sample is the old or the new count, whatever the clock ratio.
-//   Single-bit flags osc -> ref (started_o, refreq_o, odone_o, oerr_o): two-flop synchronisers.
-//   Multi-bit data osc -> ref (stop_q, cnt_o, n_ref_o): held stable before its flag rises
-//       and until the oscillator domain is cleared; read only after the synchronised flag.
-//   trim_p_q, trim_m_q (ref) -> osc : quasi-static; written one reference cycle before osc_clr
-//       falls, so they are settled before the first oscillator-domain flop leaves its clear.
-//   DONE and ERR are masked combinationally by req_q, so a rising START clears them at once.
-//
-// Wake sequence (counted in rising clk_ref edges after EN rises; the reset synchroniser takes
-// the first two): HOLD rises on the 4th edge (3 to 4 periods after EN, 0.09 to 0.12 ms) and
-// START is taken from the 34th edge on (at least 33 periods, 1.007 ms, after EN). One edge more
-// when EN rises within a flop's metastability window of an edge.
-//
-// START handshake. A rising START requests one conversion and clears DONE and ERR at once;
-// firmware holds START until BUSY or ERR rises. A START raised during the wake sequence is
-// taken when the wake ends. A START held high does not start another conversion. A rising
-// START while BUSY aborts the running conversion and starts a new one (BUSY falls for about
-// three reference cycles). A START that rises while EN is low (or with EN) is taken when the
-// wake sequence that follows ends. A START that rises while RST_N is low is not recorded, nor
-// one that rises in the two to three reference cycles after a take (while req_clr_q is high).
-//
-// Conversion. At the take, TRIM_P and TRIM_M are latched and the reference counter starts; one
-// cycle later the oscillator domain is released. The oscillator domain's first edge opens both
-// windows on the oscillator side (cnt_o = 0, fr0 captured); the reference domain opens its
-// window on its first edge that sees the oscillator counter running (r0, fo0 captured). After
-// M prescaled cycles K = fr - fr0. K's two top valid bits, e = p - (3 + TRIM_M[3:1] + TRIM_P),
-// TRIM_M[0] and TRIM_P index the LUT, which names the window's counter and its stop count.
-// The window ends on the first edge of that counter at which its count since the window opened
-// reaches the stop count (the next edge if it already has). Each side reads the other counter
-// through its synchroniser with the same latency at both ends, so N_OSC and N_REF are exact to
-// one count of the other counter (R5):
-//   f_osc = P * N_OSC / N_REF * 32768 Hz.
+// jts_fdc: the uniform-resolution frequency-to-digital converter of jalthermosc (sky130_fd_sc_hd).
+// After EN rises it releases the ring (HOLD) on the 4th reference edge and takes a rising START
+// once 33 reference periods have passed; a conversion then counts the prescaled oscillator
+// (OSC / P) and the 32.768 kHz reference together, and the reference cycles K in the first M
+// prescaled cycles index a constant table that names the slower counter and its stop count.
+// The measured window starts and ends on edges of the slower clock, so N_OSC and N_REF are each
+// exact to one count of the faster counter: f = P N_OSC / N_REF x 32768 Hz.
+// Behaviour in full: the architecture, sections "Macro pins (jts_top)" and "Converter", and the
+// design review's R5 and R6. Not built yet: the two watchdogs (a dead oscillator now gives ERR
+// only when the reference counter saturates, 2.0 s after START; a dead reference leaves BUSY high
+// until EN or RST_N falls).
 `timescale 1ns / 1ps
 
 module jts_fdc (
@@ -108,7 +55,8 @@ module jts_fdc (
   logic [1:0] rrst_q;
   logic       rrst_n;
 
-  assign arst_n = rst_n & en;
+  assign arst_n = rst_n & en;             // crossing: asynchronous assertion, release through
+                                          // the two-flop reset synchroniser rrst_q on clk_ref
 
   always_ff @(posedge clk_ref or negedge arst_n)
     if (!arst_n) rrst_q <= 2'b00;
@@ -123,7 +71,11 @@ module jts_fdc (
   logic [1:0] req_s;
 
   assign req_rst_n = rst_n & ~req_clr_q;    // EN low keeps a request: it waits for the wake
+  // crossing START -> ref: req_q through the two-flop synchroniser req_s; four-phase clear: the
+  // ref domain holds req_clr_q until it sees req_s low
 
+  // A rising START is recorded also while EN is low (taken after the wake), not while RST_N is
+  // low nor in the two to three reference cycles after a take (req_clr_q high).
   always_ff @(posedge start or negedge req_rst_n)
     if (!req_rst_n) req_q <= 1'b0;
     else            req_q <= 1'b1;
@@ -141,7 +93,7 @@ module jts_fdc (
   logic [15:0] cnt_o, n_ref_o;            // cnt_o is N_OSC once the oscillator side ends
 
   // ---------------------------------------------------------------------------------------
-  // Reference domain
+  // Reference domain (clk_ref): wake sequencer, handshake, reference counter, outputs
   // ---------------------------------------------------------------------------------------
   typedef enum logic [1:0] {R_IDLE, R_ARM, R_RUN} rstate_t;
   rstate_t     rstate;
@@ -175,11 +127,13 @@ module jts_fdc (
       fo_s2     <= '0;
     end else begin
       req_s     <= {req_s[0], req_q};
-      started_s <= {started_s[0], started_o};
+      started_s <= {started_s[0], started_o};  // crossing osc -> ref: flags, two flops each;
+                                               // stop_q, cnt_o, n_ref_o are held stable before
+                                               // their flag rises, until the domain is cleared
       refreq_s  <= {refreq_s[0], refreq_o};
       odone_s   <= {odone_s[0], odone_o};
       oerr_s    <= {oerr_s[0], oerr_o};
-      fo_s1     <= cnt_o_g;
+      fo_s1     <= cnt_o_g;                // crossing osc -> ref: Gray count, two flops
       fo_s2     <= fo_s1;
     end
 
@@ -210,9 +164,9 @@ module jts_fdc (
       case (rstate)
         R_IDLE: begin
           osc_clr_q <= 1'b1;
-          if (take) begin
-            trim_p_q  <= trim_p;
-            trim_m_q  <= trim_m;
+          if (take) begin                  // the oscillator domain is held clear here
+            trim_p_q  <= trim_p;             // crossing ref -> osc: quasi-static, settled one
+            trim_m_q  <= trim_m;             // reference cycle before osc_clr_q falls
             busy_q    <= 1'b1;
             done_q    <= 1'b0;
             err_q     <= 1'b0;
@@ -277,7 +231,7 @@ module jts_fdc (
 
   assign hold  = hold_q;
   assign busy  = busy_q;
-  assign done  = done_q & ~req_q;
+  assign done  = done_q & ~req_q;           // a rising START clears DONE and ERR at once
   assign err   = err_q & ~req_q;
   assign n_osc = n_osc_q;
   assign n_ref = n_ref_q;
@@ -290,6 +244,8 @@ module jts_fdc (
   logic [3:0] clk_taps;
   logic       clk_p;
 
+  // crossing ref -> osc: osc_clr_q clears the domain asynchronously; release through two flops
+  // on osc (prst_q, the prescaler) and two on clk_p (orst_q, the rest)
   always_ff @(posedge osc or posedge osc_clr_q)
     if (osc_clr_q) prst_q <= 2'b00;
     else           prst_q <= {prst_q[0], 1'b1};
@@ -303,7 +259,7 @@ module jts_fdc (
   assign clk_p    = clk_taps[trim_p_q];
 
   // ---------------------------------------------------------------------------------------
-  // Oscillator domain (clk_p)
+  // Oscillator domain (clk_p = osc / P): oscillator counter, estimation window, LUT
   // ---------------------------------------------------------------------------------------
   logic [1:0]  orst_q;
   logic        orst_n;
@@ -325,8 +281,8 @@ module jts_fdc (
 
   assign orst_n = orst_q[1];
 
-  // Gray synchroniser of the reference counter; no reset: it is clocked twice (by the release
-  // synchroniser's edges) before the first oscillator-domain edge reads it.
+  // crossing ref -> osc: the reference counter in Gray code, two flops; no reset: it is clocked
+  // twice (by the release synchroniser's edges) before the first oscillator-domain edge reads it.
   always_ff @(posedge clk_p) begin
     fr_s1 <= cnt_r_g;
     fr_s2 <= fr_s1;

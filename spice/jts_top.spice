@@ -3,12 +3,10 @@
 * Verilog inside ngspice through the XSPICE d_cosim model (simulation "ivlng") and bridges.
 * Pins: the architecture, section "Macro pins (jts_top)"; buses flattened, bit 0 first.
 *
-* Needs, in the deck: .include of spice/jts_analog.spice and of this file, .param vdd (signoff
-* sets it per corner), and the converter compiled for Icarus (make's rule):
-*     iverilog -g2012 -I rtl -o build/fdc/jts_fdc.vvp rtl/jts_fdc.sv
-* The compiled file is named from the project's root as $ROOT/...: signoff, which runs each deck
-* in a folder of its own, resolves $ROOT. ngspice itself does not (and it lowercases the string),
-* so a bare ngspice run from the root needs a copy of this file with "$ROOT/" taken out.
+* Needs, in the deck: .include of spice/jts_analog.spice, spice/jts_osc_load.spice and this file,
+* .param vdd (the corner's supply), and the converter compiled for Icarus as jts_fdc.vvp in the
+* folder where ngspice runs (the macro bench, benches/macro.py, compiles it there):
+*     iverilog -g2012 -I rtl -o jts_fdc.vvp rtl/jts_fdc.sv
 * ngspice takes ivlng.so, ivlng.vpi and libvvp.so from its own library folder.
 * One transient per ngspice session: the Icarus simulation can't be restarted (no second tran,
 * no reset and rerun, no loop of temperatures in one session).
@@ -16,6 +14,8 @@
 * Logic levels: inputs are read against VSS with the threshold at vdd/2 (the converter is
 * VDD logic); outputs swing from VSS to VSS + vdd with the bridges' 1 ns edges. The converter's
 * own supply current is not modelled here (the analog rows exclude it).
+* What the analog part sees of the converter: OSC drives the converter's clock input and its wire
+* (jts_osc_load), and HOLD comes from the converter's output through a driver's resistance.
 
 .subckt jts_top VDD VSS EN START CLK_REF RST_N TRIM_P0 TRIM_P1 TRIM_M0 TRIM_M1 TRIM_M2 TRIM_M3
 + BUSY DONE ERR
@@ -27,6 +27,12 @@
 
 * the analog top: HOLD from the converter, OSC (VDD swing) to it and to the pin
 xana VDD VSS EN HOLD OSC jts_analog
+* OSC's load: the converter's clock buffer input and the wire to it (estimates, jts_osc_load)
+xoscl OSC VSS jts_osc_load
+* HOLD: the converter's output cell drives the ring's HOLD gates (about 8 fF) through its output
+* resistance: a sky130_fd_sc_hd__buf_1, whose rise delay grows by 7.9 ps per fF of load in the
+* kit's Liberty (tt, 25 C, 1.8 V), about 8 kOhm; the bridge's 1 ns ramp is its edge
+rhold hold_d HOLD 8k
 
 * inputs, in the converter's port order: clk_ref rst_n en start trim_p[1:0] trim_m[3:0] osc
 ain [%vd(CLK_REF VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(START VSS)
@@ -43,7 +49,7 @@ afdc [d_clk_ref d_rst_n d_en d_start d_tp1 d_tp0 d_tm3 d_tm2 d_tm1 d_tm0 d_osc]
 +     d_no7 d_no6 d_no5 d_no4 d_no3 d_no2 d_no1 d_no0
 +     d_nr15 d_nr14 d_nr13 d_nr12 d_nr11 d_nr10 d_nr9 d_nr8
 +     d_nr7 d_nr6 d_nr5 d_nr4 d_nr3 d_nr2 d_nr1 d_nr0] jts_fdc_vl
-.model jts_fdc_vl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/fdc/jts_fdc.vvp"])
+.model jts_fdc_vl d_cosim (simulation="ivlng" sim_args=["jts_fdc.vvp"])
 
 * outputs, against VSS
 aout [d_hold d_busy d_done d_err
@@ -51,7 +57,7 @@ aout [d_hold d_busy d_done d_err
 +     d_no8 d_no9 d_no10 d_no11 d_no12 d_no13 d_no14 d_no15
 +     d_nr0 d_nr1 d_nr2 d_nr3 d_nr4 d_nr5 d_nr6 d_nr7
 +     d_nr8 d_nr9 d_nr10 d_nr11 d_nr12 d_nr13 d_nr14 d_nr15]
-+    [%vd(HOLD VSS) %vd(BUSY VSS) %vd(DONE VSS) %vd(ERR VSS)
++    [%vd(hold_d VSS) %vd(BUSY VSS) %vd(DONE VSS) %vd(ERR VSS)
 +     %vd(N_OSC0 VSS) %vd(N_OSC1 VSS) %vd(N_OSC2 VSS) %vd(N_OSC3 VSS)
 +     %vd(N_OSC4 VSS) %vd(N_OSC5 VSS) %vd(N_OSC6 VSS) %vd(N_OSC7 VSS)
 +     %vd(N_OSC8 VSS) %vd(N_OSC9 VSS) %vd(N_OSC10 VSS) %vd(N_OSC11 VSS)
