@@ -11,7 +11,8 @@ CORNERS_OUT := build/corners
 
 .PHONY: typ corners mc lshift-mc layout model fdc fdc-sim datasheet test
 
-# The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
+# The converter's RTL compiled for Icarus: a compile check (the macro bench compiles its own copy
+# into its run folder, where jts_top.spice loads it).
 $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
 	mkdir -p $(dir $@)
 	iverilog -g2012 -I rtl -o $@ rtl/jts_fdc.sv

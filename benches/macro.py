@@ -50,12 +50,12 @@ T_REF_S = 1.0 / F_REF_HZ
 #   M: the least M of the trim's set ({1, 1.5} x 2^(3..10)) that gives K >= 7 reference cycles in
 #      the estimation window at 70 C (two valid bits; the architecture, "Frequency plan"), with
 #      f(70) extrapolated from the readings as ln f linear in T: f60 (f60 / f10)^(1/5).
-# The readings are those of each process's nominal die at 1.8 V: OUTP of the switch and core
-# (header and ring) with 1 fF on OUTP and OUTN, schematic, scratch runs (ngspice, the kit's
-# combined models) of the blocks as they stand on this branch; the level shifter adds well under
-# 1 % of load. The rule gives ss P = 1, M = 64; tt P = 1, M = 128; ff P = 4, M = 64; its
-# thresholds lie 7 % (tt's P) or more away from these readings.
-CAL_HZ = {"ss": (18.34e3, 160.4e3), "tt": (61.11e3, 364.5e3), "ff": (178.9e3, 813.6e3)}
+# The readings are those of each process's nominal die at 1.8 V: OSC of the analog top (switch,
+# core, level shifter) with its load (jts_osc_load), gear, a maximum step of a hundredth of a
+# period, 40 periods after 0.3 ms; schematic, scratch runs (ngspice, the kit's combined models) of
+# the blocks as they stand on this branch. The rule gives ss P = 1, M = 64; tt P = 1, M = 128;
+# ff P = 4, M = 64; each threshold lies 6 % (tt's P) or more away from these readings.
+CAL_HZ = {"ss": (18.42e3, 158.4e3), "tt": (61.32e3, 380.3e3), "ff": (180.0e3, 785.5e3)}
 K_MIN_70C = 7
 
 
@@ -81,9 +81,9 @@ def trim_words(f10, f60):
 # only the time between points: the level shifter's and the converter's edges are resolved by the
 # step control and the bridges' breakpoints.
 F_NOMINAL_HZ = {
-    "ss": {0: 10.40e3, 10: 18.34e3, 27: 43.09e3, 60: 160.4e3, 70: 228.2e3},
-    "tt": {0: 36.90e3, 10: 61.11e3, 27: 128.6e3, 60: 364.5e3, 70: 528.7e3},
-    "ff": {0: 117.3e3, 10: 178.9e3, 27: 323.5e3, 60: 813.6e3, 70: 960.8e3},
+    "ss": {0: 10.44e3, 10: 18.42e3, 27: 43.26e3, 60: 158.4e3, 70: 216.2e3},
+    "tt": {0: 37.02e3, 10: 61.32e3, 27: 128.9e3, 60: 380.3e3, 70: 489.2e3},
+    "ff": {0: 117.7e3, 10: 180.0e3, 27: 330.9e3, 60: 785.5e3, 70: 961.1e3},
 }
 STEPS_PER_PERIOD = 40
 MAX_STEP_S = 1e-6
