@@ -132,9 +132,10 @@ xtop vdd 0 en start clk_ref rst_n tp0 tp1 tm0 tm1 tm2 tm3 busy done err
 + v(no13) v(no14) v(no15) v(nr0) v(nr1) v(nr2) v(nr3) v(nr4) v(nr5) v(nr6) v(nr7) v(nr8) v(nr9)
 + v(nr10) v(nr11) v(nr12) v(nr13) v(nr14) v(nr15)
 .control
-* XSPICE lowers trtol from 7 to 1 once a circuit has 'A' devices, which cuts every step of the
-* analog part sevenfold; the bridges and d_cosim are event-driven and take no truncation error,
-* so the analog part keeps the default of every other bench
+* XSPICE lowers trtol from 7 to 1 once a circuit has 'A' devices, a sevenfold tighter bound on
+* every analog step's truncation error (at tt the run took 2.5 times as long); the bridges and
+* d_cosim are event-driven and take no truncation error, so the analog part keeps the default of
+* every other bench
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
