@@ -6,7 +6,8 @@ corner's process and temperature, 1.8 V: from zero state with EN high, HOLD rele
 then RUN_PERIODS ring periods. Every ring period (OUTP's rising edges at half of VREG) must hold
 exactly one rising edge of OSC (at half of VDD), from the fifth period after the release on.
 Prints edge_errors (ring periods without exactly one OSC edge), ring_periods, and the
-frequencies of OSC and of the ring over the same edges. signoff runs this once per corner and
+frequencies of OSC and of the ring over the same edges. The waveform file is kept only for a
+sample with an edge error. signoff runs this once per corner and
 sample, with $SIGNOFF_HEADER (models, corner, seed, options) and $SIGNOFF_NETLIST (the cells).
 """
 import os
@@ -103,7 +104,10 @@ def main():
     except MeasurementError as e:
         print(f"lshift_mc: error: {e}", file=sys.stderr)
         return 1
-    emit("edge_errors", sum(1 for n in per_period if n != 1))
+    errors = sum(1 for n in per_period if n != 1)
+    if errors == 0:
+        os.remove(os.path.join(run_dir, "lshift_mc.dat"))  # 0.8 MB a sample; kept where an edge is wrong
+    emit("edge_errors", errors)
     emit("ring_periods", len(per_period))
     emit("freq_ring_hz", (len(ring) - 1) / (ring[-1] - ring[0]))
     if len(osc_in) > 1:
