@@ -30,7 +30,7 @@ HVI, HVNTM, LVID = (75, 20), (125, 20), (81, 60)  # thick oxide, its native-NMOS
 MET1_LABEL, MET2_LABEL, BOUNDARY = (68, 5), (69, 5), (235, 4)
 
 PITCH = 3.3       # ring column pitch: the PMOS pair with its four gate pads, npc.2 between columns
-HOLD_W = 5.0      # the hold column's width
+HOLD_W = 4.7      # the hold column's width
 GAP_HV = 2.0      # ring column end to the header's thick-oxide region (n-well and LV diffusion kept apart)
 
 # Ring row, y (um)
@@ -46,7 +46,7 @@ PTOP_LICON = YC + 8.87
 PDIFF_Y = (YC - 0.06, PTOP_LICON + 0.17 + 0.06)
 NTAP_Y = (PDIFF_Y[1] + 0.27, PDIFF_Y[1] + 0.68)   # VREG tap (n+), 0.41 tall
 NWELL_Y1 = NTAP_Y[1] + 0.18
-TRACK = {"p": 8.0, "n1": 8.6, "n2": 9.2, "outp": 9.8, "outn": 10.4}   # metal-2 track centres
+TRACK = {"p": 6.8, "n1": 7.6, "n2": 8.4, "outp": 9.2, "outn": 10.0}   # metal-2 track centres
 
 
 class Drawing:
@@ -275,11 +275,13 @@ def drop(d, x, y_from, track_y):
 # ---------------------------------------------------------------------------------------------
 def hold_column(d, x0):
     """HOLD start-up: holdb = not HOLD (xhi_n, xhi_p), p1 pulled to VSS (xhold_n, gate holdb), n1
-    pulled to VREG (xhold_p, gate HOLD). Vertical diffusions, horizontal gates, pads on the left."""
-    # NMOS: xhi_n (0.42) at x0 + 0.6, xhold_n (1.0) at x0 + 1.6; source at the bottom (VSS)
-    ys, yg, yd = 0.74, 0.99, 1.22              # source licon, gate (0.15), drain licon
+    pulled to VREG (xhold_p, gate HOLD). Vertical diffusions, horizontal gates, pads on the left.
+    The NMOS sit at the top of the NMOS band and the PMOS at the bottom of the n-well, so that p1 and
+    n1 (ring nodes) reach their tracks in short verticals; VSS and VREG come in li."""
+    # NMOS: xhi_n (0.42) at x0 + 0.6, xhold_n (1.0) at x0 + 1.85; source at the bottom (VSS)
+    ys, yg, yd = 3.66, 3.91, 4.14              # source licon, gate (0.15), drain licon
     for sx, w in ((x0 + 0.6, 0.42), (x0 + 1.85, 1.0)):
-        d.rect(DIFF, sx, 0.68, sx + w, 1.45)
+        d.rect(DIFF, sx, ys - 0.06, sx + w, yd + 0.23)
         a, b = d.licon_row(sx + 0.075, sx + w - 0.075, ys)
         d.rect(LI, a - 0.08, ys, b + 0.08, ys + 0.17)          # li.5 along x
         d.rect(LI, a, TAP_Y[0] + 0.04, b, ys + 0.17)           # source down to the VSS tap's li
@@ -288,31 +290,32 @@ def hold_column(d, x0):
         d.rect(POLY, sx - 0.22, yg, sx + w + 0.13, yg + 0.15)
         d.poly_pad(sx - 0.405, yg - 0.01)
     # holdb: xhi_n's drain over to xhold_n's pad, in li
-    d.rect(LI, x0 + 0.645, 1.22, x0 + 0.975, 1.72)
-    d.rect(LI, x0 + 0.725, 1.55, x0 + 1.615, 1.72)
-    d.rect(LI, x0 + 1.445, 0.90, x0 + 1.615, 1.72)
-    # PMOS near the VREG tap: xhi_p (0.42) at x0 + 0.6, xhold_p (2.0) at x0 + 1.6; source at the top
-    pd, pg, ps = 14.01, 14.26, 14.69            # drain licon, gate (0.35), source licon
+    d.rect(LI, x0 + 0.645, yd, x0 + 0.975, yd + 0.50)
+    d.rect(LI, x0 + 0.645, yd + 0.33, x0 + 1.615, yd + 0.50)
+    d.rect(LI, x0 + 1.445, yg - 0.09, x0 + 1.615, yd + 0.50)
+    # PMOS at the bottom of the n-well: xhi_p (0.42) at x0 + 0.6, xhold_p (2.0) at x0 + 1.9; drain at
+    # the bottom, source at the top and up to the VREG tap in li
+    pd, pg, ps = YC, YC + 0.25, YC + 0.68        # drain licon, gate (0.35), source licon
     for sx, w in ((x0 + 0.6, 0.42), (x0 + 1.9, 2.0)):
         d.rect(DIFF, sx, pd - 0.06, sx + w, ps + 0.23)
         a, b = d.licon_row(sx + 0.075, sx + w - 0.075, pd)
         d.rect(LI, a - 0.08, pd, b + 0.08, pd + 0.17)
         a, b = d.licon_row(sx + 0.075, sx + w - 0.075, ps)
         d.rect(LI, a - 0.08, ps, b + 0.08, ps + 0.17)
-        d.rect(LI, a, ps, b, NTAP_Y[0] + 0.1)                  # source up to the VREG tap's li
+        d.rect(LI, a, ps, b, NTAP_Y[0] + 0.1)
     d.rect(POLY, x0 + 0.145, pg, x0 + 4.03, pg + 0.35)          # one gate, HOLD, over both
     d.poly_pad(x0 + 0.195, pg + 0.09)
     # metal 1: HOLD on the left, holdb, p1 and n1
-    d.mcon(x0 + 0.28, 1.065)                                    # xhi_n's pad
+    d.mcon(x0 + 0.28, yg + 0.075)                               # xhi_n's pad
     d.mcon(x0 + 0.28, pg + 0.175)                               # the PMOS gate's pad
-    vertical(d, x0 + 0.28, 0.92, pg + 0.32)
-    d.mcon(x0 + 1.53, 1.635)                                    # holdb, NMOS side
+    vertical(d, x0 + 0.28, yg - 0.07, pg + 0.32)
+    d.mcon(x0 + 1.53, yd + 0.415)                               # holdb, NMOS side
     d.rect(LI, x0 + 0.645, pd, x0 + 1.615, pd + 0.17)
     d.mcon(x0 + 1.53, pd + 0.085)                               # holdb, xhi_p's drain
-    vertical(d, x0 + 1.53, 1.49, pd + 0.23)
-    d.mcon(x0 + 2.35, yd + 0.085)                               # p1: xhold_n's drain
+    vertical(d, x0 + 1.53, yd + 0.27, pd + 0.23)
+    d.mcon(x0 + 2.05, yd + 0.085)                               # p1: xhold_n's drain
     d.mcon(x0 + 2.65, pd + 0.085)                               # n1: xhold_p's drain
-    return {"HOLD": x0 + 0.28, "p1": (x0 + 2.35, yd + 0.085), "n1": (x0 + 2.65, pd + 0.085)}
+    return {"HOLD": x0 + 0.28, "p1": (x0 + 2.05, yd + 0.085), "n1": (x0 + 2.65, pd + 0.085)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -333,8 +336,8 @@ def header(d, hx):
     for gx in gates:
         d.licon(gx + 0.365, 4.68)
     d.rect(NPC, gates[0], 4.58, gates[-1] + 0.9, 4.95)
-    d.rect(LI, gates[0] + 0.365, 4.60, gates[-1] + 0.535, 4.93)
     sds = [fx0 + 0.06] + [gx + 0.96 for gx in gates]       # seven contact columns
+    d.rect(LI, sds[0], 4.60, sds[-1] + 0.17, 4.93)         # the bar's li, over all the VREG columns
     for k, sx in enumerate(sds):
         d.licon_column(sx, fy[0] + 0.06, fy[1] - 0.06)
         if k in (2, 4):               # c: the two drains
@@ -429,14 +432,13 @@ def draw(name="jts_core"):
     p1x, p1y = hold["p1"]
     n1x, n1y = hold["n1"]
     drop(d, p1x, p1y - 0.145, TRACK["p"])
-    vertical(d, n1x, TRACK["n1"] - 0.16, n1y + 0.145)
-    d.via(n1x, TRACK["n1"])
+    drop(d, n1x, n1y - 0.145, TRACK["n1"])
     track(d, TRACK["p"], p1x - 0.16, xs[1]["INP"] + 0.16)                # p1
     track(d, TRACK["p"], xs[1]["OUTP"] - 0.16, xs[2]["INP"] + 0.16)      # p2
     track(d, TRACK["n1"], n1x - 0.16, xs[1]["INN"] + 0.16)               # n1
     track(d, TRACK["n2"], xs[1]["OUTN"] - 0.16, xs[2]["INN"] + 0.16)     # n2
-    track(d, TRACK["outp"], x_left, xs[2]["OUTP"] + 0.16)                # OUTP, out to the left edge
-    track(d, TRACK["outn"], x_left, xs[2]["OUTN"] + 0.16)                # OUTN
+    track(d, TRACK["outp"], xs[0]["INP"] - 0.16, xs[2]["OUTP"] + 0.16)  # OUTP
+    track(d, TRACK["outn"], xs[0]["INN"] - 0.16, xs[2]["OUTN"] + 0.16)  # OUTN
 
     # header, beside the ring, and its connections
     hx = ring_x1 + GAP_HV
@@ -459,9 +461,9 @@ def draw(name="jts_core"):
     # ports, labelled on their metal in the top cell
     d.label(MET1_LABEL, "VSS", x_left + 0.6, 0.2)
     d.label(MET1_LABEL, "VREG", x_left + 0.6, NTAP_Y[0] + 0.2)
-    d.label(MET1_LABEL, "HOLD", hold["HOLD"], 3.0)
-    d.label(MET2_LABEL, "OUTP", x_left + 0.2, TRACK["outp"])
-    d.label(MET2_LABEL, "OUTN", x_left + 0.2, TRACK["outn"])
+    d.label(MET1_LABEL, "HOLD", hold["HOLD"], 5.0)
+    d.label(MET2_LABEL, "OUTP", xs[2]["OUTP"], TRACK["outp"])
+    d.label(MET2_LABEL, "OUTN", xs[2]["OUTN"], TRACK["outn"])
     d.label(MET1_LABEL, "VDDSW", x_right - 0.2, sy)
     d.rect(BOUNDARY, x_left, -0.2, x_right, NWELL_Y1)
     d.merged()

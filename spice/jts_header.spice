@@ -14,11 +14,19 @@
 * kit's bins) for the cascodes, whose negative VGS at nA gives them their headroom.
 .subckt jts_header VDDSW VREG VSS
 * mc2: outer cascode, gate on c. W/L = 2/0.9: |VGS| ~ 0.15 V at ~10 nA gives mc ~0.15 V of VDS.
-xmc2 VDDSW c c2 VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 VDDSW c c2 VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.29 pd=4.58 ps=2.29
 * mc: inner cascode, gate on VREG. Same size: mf's VDS ~0.15 V, past the 4 kT/q that subthreshold
-* saturation needs; L = 0.9 um, the longest bin, against DIBL.
-xmc c2 VREG c VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* saturation needs; L = 0.9 um, the longest bin, against DIBL. mc and mc2 share one diffusion, c2 between
+* them uncontacted (as drawn).
+xmc c2 VREG c VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * mf: the current source, VGS = 0. W/L = 14/0.9 gives ~9 nA at tt, 27 C, which sets ~140 kHz;
 * a wide device (12.6 um2 of gate) for matching, since its current alone sets the die's offset.
-xmf c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=14 l=0.9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Drawn as four 3.5 um fingers on one diffusion (VREG | c | VREG | c | VREG), with a shorted dummy
+* gate at each end and its own guard ring, so that every finger sees the same neighbours; separate
+* instances, never m, so that each finger has its own mismatch draw and their sum has the 14 um
+* device's spread. Junctions as drawn: each inner 0.29 um contact region is shared by two gates.
+xmf1 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=3.5 l=0.9 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
+xmf2 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=3.5 l=0.9 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
+xmf3 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=3.5 l=0.9 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
+xmf4 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=3.5 l=0.9 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
 .ends jts_header
