@@ -3,10 +3,14 @@
 # signed off. Work files go to build/ (never committed).
 
 CONFIG := signoff/jalthermosc.toml
+CORE_CONFIG := signoff/jts_core.toml
 PYTHON ?= python3
+# The layout script needs the klayout module (pip package klayout, or the design machines' $PYTHON_EXE).
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 FDC_VVP := build/fdc/jts_fdc.vvp
+CORE_GDS := build/layout/jts_core.gds
 
-.PHONY: typ corners mc layout model fdc fdc-sim datasheet test
+.PHONY: typ corners mc layout layout-gds model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for ngspice's d_cosim (Icarus); jts_top.spice loads it.
 $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
@@ -15,22 +19,37 @@ $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
 
 fdc-sim: $(FDC_VVP)
 
+# The drawn core: layout/jts_core.py writes its GDS (never committed); every configuration that
+# simulates jts_core reads it, since jts_core has a layout key (its extracted netlist is simulated).
+$(CORE_GDS): layout/jts_core.py
+	$(LAYOUT_PYTHON) layout/jts_core.py $@
+
+layout-gds: $(CORE_GDS)
+
+# The drawn core's sequence: the drawing, its own sign-off (Magic and KLayout DRC, netgen LVS,
+# extraction, the core's row), then the macro's typical run and the mismatch runs on the extracted core.
+layout: $(CORE_GDS)
+	signoff run $(CORE_CONFIG)
+	$(MAKE) typ
+	$(MAKE) mc
+
 # The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz.
-typ: $(FDC_VVP)
+typ: $(FDC_VVP) $(CORE_GDS)
 	signoff sim $(CONFIG) macro --corner tt
 
 # Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
-mc:
+mc: $(CORE_GDS)
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
 	signoff sim $(CONFIG) mc --corner tt --samples 30
 	signoff sim $(CONFIG) mc --corner ff_hot --samples 30
 
-# The tests: the measurement package's, then every check of the sign-off configuration.
-test: $(FDC_VVP)
+# The tests: the measurement package's, then every check of each sign-off configuration.
+test: $(FDC_VVP) $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # Commands of the specification not built yet: each stands in signoff/pending.
-corners layout model fdc datasheet:
+corners model fdc datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2

@@ -27,9 +27,9 @@ tran $tstep $tstop 0 uic
 let vd = v(outp) - v(outn)
 meas tran tr3 when vd=0 rise=3 from=20u
 meas tran tr13 when vd=0 rise=13 from=20u
-meas tran vreg_mv avg v(vreg) from=tr3 to=tr13
+meas tran vreg_avg avg v(vreg) from=tr3 to=tr13
 let f_khz = 10 / (tr13 - tr3) / 1e3
-let vreg_mv = vreg_mv * 1e3
+let vreg_mv = vreg_avg * 1e3
 print f_khz
 print vreg_mv
 .endc
