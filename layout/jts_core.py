@@ -155,8 +155,14 @@ def sccf_column(d, x0, dummy=False):
     d.rect(DIFF, x0, n0, x0 + NDIFF_W, n1)
     for gx in NGATES:
         d.rect(POLY, x0 + gx, n0 - 0.13, x0 + gx + 0.15, n1 + 0.2)   # poly.8 end cap 0.13
-    for sx in NSD:
-        d.licon_column(x0 + sx, n0 + 0.06, n1 - 0.06)
+    # contacts: the VSS column (and every column of a dummy) along the whole width; the signal columns
+    # (OUTP, b, b, OUTN) at the top only, two licons each: at nA a contact need not spread the current,
+    # and a short li column carries a third of the long one's wiring capacitance
+    for k, sx in enumerate(NSD):
+        if dummy or k == 2:
+            d.licon_column(x0 + sx, n0 + 0.06, n1 - 0.06)
+        else:
+            d.licon_column(x0 + sx, n1 - 0.74, n1 - 0.06)
     # gate pads: m5 (OUTP) and m6 (OUTN) low, m1p (INP) and m1n (INN) high
     d.rect(POLY, x0 + NGATES[0], n1, x0 + NGATES[0] + 0.15, PAD_HI)
     d.rect(POLY, x0 + NGATES[3], n1, x0 + NGATES[3] + 0.15, PAD_HI)
@@ -175,7 +181,7 @@ def sccf_column(d, x0, dummy=False):
         d.rect(LI, x0 + sx, TAP_Y[0] + 0.04, x0 + sx + 0.17, n0 + 0.5)
     if not dummy:
         # b: the two b columns joined in metal 1
-        ym = (n0 + n1) / 2
+        ym = n1 - 0.40
         d.mcon(x0 + 0.625, ym)
         d.mcon(x0 + 1.585, ym)
         d.rect(MET1, x0 + 0.48, ym - 0.145, x0 + 1.73, ym + 0.145)
