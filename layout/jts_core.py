@@ -1,7 +1,7 @@
 """jts_core, drawn: the SCCF ring (three cells, HOLD start-up) and the native header, as one flat cell.
 
-Usage: python3 layout/jts_core.py [OUT.gds [OUT.png]]   (default build/layout/jts_core.gds; the PNG,
-a plot of the drawing, is doc/jts_core_layout.png, written by `make layout-plot`)
+Usage: python3 layout/jts_core.py [OUT.gds [OUT.png]]   (default build/layout/jts_core.gds; with
+OUT.png, a plot of the drawing: doc/jts_core_layout.png is written so, beside the default GDS)
 
 The drawing is written with klayout.db, rectangle by rectangle, in the kit's GDS layers (sky130A).
 Floor plan, left to right along one row (x), with y = 0 at the bottom of the VSS tap:
@@ -12,7 +12,7 @@ gates); gate pads and metal-1 verticals; the n-well (VREG) with each cell's two 
 tap and metal-1 rail. The ring's nets run on metal-2 tracks over the PMOS. All three cells are the
 same drawing, in one orientation, at one pitch; a dummy column at each end (every device shorted to
 its rail) gives the outer cells the neighbours that the middle one has.
-The header's current source (nfet_05v0_nvt, 14/0.9) is four 3.5 um fingers with a shorted dummy
+The header's current source (nfet_05v0_nvt, 16/0.9) is four 4.0 um fingers with a shorted dummy
 gate at each end and its own p+ guard ring, since its current alone sets the die's offset; the two
 native cascodes (nfet_03v3_nvt) share one diffusion above it.
 All sizes are in um on the kit's 5 nm grid; the rule that sets a spacing is named beside it.
@@ -328,46 +328,50 @@ def hold_column(d, x0):
 # ---------------------------------------------------------------------------------------------
 def header(d, hx):
     """The native header in its own thick-oxide region, hx = the region's left edge.
-    mf: nfet_05v0_nvt, four fingers 3.5/0.9 (drain c, source and gate VREG), a shorted dummy gate at
+    mf: nfet_05v0_nvt, four fingers 4.0/0.9 (drain c, source and gate VREG), a shorted dummy gate at
     each end; mc (gate VREG) and mc2 (gate c): nfet_03v3_nvt 2/0.9 in series on one diffusion.
+    Everything above mf's diffusion (the gates' bar, the cascodes, the guard ring's top) is placed
+    from the diffusion's top edge, ft.
     Returns the places of VREG's and VDDSW's metal, and the region's right edge."""
     ring_w, gap = 0.29, 0.40          # HV tap width; tap to n+ diffusion (0.37 in Magic's rules)
     fx0 = hx + 0.185 + ring_w + gap   # mf's diffusion, left edge
-    fy = (0.75, 4.25)                 # W = 3.5
+    fy = (0.75, 4.75)                 # W = 4.0
+    ft = fy[1]
     gates = [fx0 + 0.29 + k * 1.19 for k in range(6)]      # 0.9 gates, 0.29 contact regions between
     fx1 = gates[-1] + 0.9 + 0.29
     d.rect(DIFF, fx0, fy[0], fx1, fy[1])
     for gx in gates:
-        d.rect(POLY, gx, fy[0] - 0.13, gx + 0.9, 4.60)
-    d.rect(POLY, gates[0], 4.60, gates[-1] + 0.9, 4.93)    # one bar joins all six gates (VREG)
+        d.rect(POLY, gx, fy[0] - 0.13, gx + 0.9, ft + 0.35)
+    d.rect(POLY, gates[0], ft + 0.35, gates[-1] + 0.9, ft + 0.68)    # one bar joins all six gates (VREG)
     for gx in gates:
-        d.licon(gx + 0.365, 4.68)
-    d.rect(NPC, gates[0], 4.58, gates[-1] + 0.9, 4.95)
+        d.licon(gx + 0.365, ft + 0.43)
+    d.rect(NPC, gates[0], ft + 0.33, gates[-1] + 0.9, ft + 0.70)
     sds = [fx0 + 0.06] + [gx + 0.96 for gx in gates]       # seven contact columns
-    d.rect(LI, sds[0], 4.60, sds[-1] + 0.17, 4.93)         # the bar's li, over all the VREG columns
+    d.rect(LI, sds[0], ft + 0.35, sds[-1] + 0.17, ft + 0.68)         # the bar's li, over all the VREG columns
+    cm = (fy[0] + fy[1]) / 2          # the drains' mcons, at mid-finger
     for k, sx in enumerate(sds):
         d.licon_column(sx, fy[0] + 0.06, fy[1] - 0.06)
         if k in (2, 4):               # c: the two drains
-            d.mcon(sx + 0.085, 2.5)
+            d.mcon(sx + 0.085, cm)
         else:                         # VREG: sources and the dummies' both sides, up to the bar
-            d.rect(LI, sx, fy[0] + 0.06, sx + 0.17, 4.93)
-    d.rect(MET1, sds[2] + 0.085 - 0.145, 2.355, sds[4] + 0.085 + 0.145, 2.645)   # c joined
+            d.rect(LI, sx, fy[0] + 0.06, sx + 0.17, ft + 0.68)
+    d.rect(MET1, sds[2] + 0.085 - 0.145, cm - 0.145, sds[4] + 0.085 + 0.145, cm + 0.145)   # c joined
     # cascodes: c | mc (VREG) | c2 | mc2 (c) | VDDSW, W = 2, above mf
-    cy = (5.80, 7.80)
+    cy = (ft + 1.55, ft + 3.55)
     cx0 = sds[2] - 0.06               # its c contact column over mf's first c drain
     cg = (cx0 + 0.29, cx0 + 0.29 + 0.9 + 0.29)
     cx1 = cg[1] + 0.9 + 0.29
     d.rect(DIFF, cx0, cy[0], cx1, cy[1])
-    d.rect(POLY, cg[0], 4.93, cg[0] + 0.9, cy[1] + 0.13)    # mc's gate down to the VREG bar
-    d.rect(POLY, cg[1], cy[0] - 0.13, cg[1] + 0.9, 8.45)    # mc2's gate up to its pad
-    d.poly_pad(cg[1] + 0.365, 8.22)
+    d.rect(POLY, cg[0], ft + 0.68, cg[0] + 0.9, cy[1] + 0.13)    # mc's gate down to the VREG bar
+    d.rect(POLY, cg[1], cy[0] - 0.13, cg[1] + 0.9, cy[1] + 0.65)    # mc2's gate up to its pad
+    d.poly_pad(cg[1] + 0.365, cy[1] + 0.42)
     d.licon_column(cx0 + 0.06, cy[0] + 0.06, cy[1] - 0.06)   # c
     d.licon_column(cx1 - 0.23, cy[0] + 0.06, cy[1] - 0.06)   # VDDSW
-    d.rect(LI, cx0 + 0.06, cy[0], cx0 + 0.23, 8.39)          # c up and over to mc2's pad
-    d.rect(LI, cx0 + 0.06, 8.22, cg[1] + 0.535, 8.39)
-    d.mcon(cx0 + 0.145, 6.8)
-    vertical(d, cx0 + 0.145, 2.355, 6.945)                   # c: mf's drains to the cascode
-    d.mcon(cx1 - 0.145, 6.8)
+    d.rect(LI, cx0 + 0.06, cy[0], cx0 + 0.23, cy[1] + 0.59)          # c up and over to mc2's pad
+    d.rect(LI, cx0 + 0.06, cy[1] + 0.42, cg[1] + 0.535, cy[1] + 0.59)
+    d.mcon(cx0 + 0.145, cy[0] + 1.0)
+    vertical(d, cx0 + 0.145, cm - 0.145, cy[0] + 1.145)                   # c: mf's drains to the cascode
+    d.mcon(cx1 - 0.145, cy[0] + 1.0)
     # implants and markers: n+ over both diffusions, LVTN over the gates, the native implant's mask
     # (HVNTM) around each diffusion, LVID over the 3.3 V natives' gates
     d.rect(NSDM, fx0 - 0.125, fy[0] - 0.125, fx1 + 0.125, fy[1] + 0.125)
@@ -379,7 +383,7 @@ def header(d, hx):
     d.rect(LVID, cg[0] - 0.1, cy[0] - 0.1, cg[1] + 0.9 + 0.1, cy[1] + 0.1)
     # guard ring: p+ tap, 0.29 wide, li over it, VSS
     gx0, gy0 = hx + 0.185, TAP_Y[0] + 0.06
-    gx1, gy1 = fx1 + gap + ring_w, 9.2
+    gx1, gy1 = fx1 + gap + ring_w, cy[1] + 1.4
     for (a, b, c, e) in ((gx0, gy0, gx1, gy0 + ring_w), (gx0, gy1 - ring_w, gx1, gy1),
                          (gx0, gy0, gx0 + ring_w, gy1), (gx1 - ring_w, gy0, gx1, gy1)):
         d.rect(TAP, a, b, c, e)
@@ -392,7 +396,7 @@ def header(d, hx):
                          (gx0, gy0, gx0 + ring_w, gy1), (gx1 - ring_w, gy0, gx1, gy1)):
         d.rect(PSDM, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
     d.rect(HVI, hx, gy0 - 0.185, gx1 + 0.185, gy1 + 0.185)
-    return {"VREG": (gates[0] + 0.45, 4.765), "VDDSW": (cx1 - 0.145, 6.8), "right": gx1 + 0.185,
+    return {"VREG": (gates[0] + 0.45, ft + 0.515), "VDDSW": (cx1 - 0.145, cy[0] + 1.0), "right": gx1 + 0.185,
             "ring_bottom": (gx0, gx1, gy0)}
 
 
