@@ -47,7 +47,7 @@ mc: $(CORE_GDS)
 # The level shifter under mismatch, outside CI (design review F1): 200 fixed-seed samples of the
 # analog top at ss and ff, 0 and 70 C, 1.8 V, each counting OSC's edges against the ring's.
 # Then the same run at reltol 1e-4, and the two compared (same edges, frequency within 0.01 %).
-lshift-mc:
+lshift-mc: $(CORE_GDS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS) -D reltol=1e-4 --out build/signoff/lshift_mc_reltol_1e-4
 	$(PYTHON) benches/lshift_mc_compare.py build/signoff/lshift_mc build/signoff/lshift_mc_reltol_1e-4
