@@ -12,7 +12,7 @@ gates); gate pads and metal-1 verticals; the n-well (VREG) with each cell's two 
 tap and metal-1 rail. The ring's nets run on metal-2 tracks over the PMOS. All three cells are the
 same drawing, in one orientation, at one pitch; a dummy column at each end (every device shorted to
 its rail) gives the outer cells the neighbours that the middle one has.
-The header's current source (nfet_05v0_nvt, 16/0.9) is four 4.0 um fingers with a shorted dummy
+The header's current source (nfet_05v0_nvt, 18.4/0.9) is four 4.6 um fingers with a shorted dummy
 gate at each end and its own p+ guard ring, since its current alone sets the die's offset; the two
 native cascodes (nfet_03v3_nvt) share one diffusion above it.
 All sizes are in um on the kit's 5 nm grid; the rule that sets a spacing is named beside it.
@@ -328,14 +328,14 @@ def hold_column(d, x0):
 # ---------------------------------------------------------------------------------------------
 def header(d, hx):
     """The native header in its own thick-oxide region, hx = the region's left edge.
-    mf: nfet_05v0_nvt, four fingers 4.0/0.9 (drain c, source and gate VREG), a shorted dummy gate at
+    mf: nfet_05v0_nvt, four fingers 4.6/0.9 (drain c, source and gate VREG), a shorted dummy gate at
     each end; mc (gate VREG) and mc2 (gate c): nfet_03v3_nvt 2/0.9 in series on one diffusion.
     Everything above mf's diffusion (the gates' bar, the cascodes, the guard ring's top) is placed
     from the diffusion's top edge, ft.
     Returns the places of VREG's and VDDSW's metal, and the region's right edge."""
     ring_w, gap = 0.29, 0.40          # HV tap width; tap to n+ diffusion (0.37 in Magic's rules)
     fx0 = hx + 0.185 + ring_w + gap   # mf's diffusion, left edge
-    fy = (0.75, 4.75)                 # W = 4.0
+    fy = (0.75, 5.35)                 # W = 4.6
     ft = fy[1]
     gates = [fx0 + 0.29 + k * 1.19 for k in range(6)]      # 0.9 gates, 0.29 contact regions between
     fx1 = gates[-1] + 0.9 + 0.29

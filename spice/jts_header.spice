@@ -19,17 +19,17 @@ xmc2 VDDSW c c2 VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.29 pd=4.5
 * saturation needs; L = 0.9 um, the longest bin, against DIBL. mc and mc2 share one diffusion, c2 between
 * them uncontacted (as drawn).
 xmc c2 VREG c VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.29 as=0.58 pd=2.29 ps=4.58
-* mf: the current source, VGS = 0. W/L = 16/0.9 gives ~9.7 nA at tt, 27 C, which sets ~120 kHz with
-* the drawn core's wiring (f grows only as about W^0.5: more current raises VREG, and mf's body
+* mf: the current source, VGS = 0. W/L = 18.4/0.9 gives ~10.5 nA at tt, 27 C, which sets ~128 kHz
+* with the drawn core's wiring (f grows only as about W^0.5: more current raises VREG, and mf's body
 * effect and its cascode's smaller |VGS| take part of it back; design note "The wider current source
-* gains half its width"); a wide device (14.4 um2 of gate) for matching, since its current alone sets
-* the die's offset. Drawn as four 4.0 um fingers on one diffusion (VREG | c | VREG | c | VREG), with a
+* gains half its width"); a wide device (16.6 um2 of gate) for matching, since its current alone sets
+* the die's offset. Drawn as four 4.6 um fingers on one diffusion (VREG | c | VREG | c | VREG), with a
 * shorted dummy gate at each end and its own guard ring, so that every finger sees the same
 * neighbours; separate instances, never m, so that each finger has its own mismatch draw and their
-* sum has the 16 um device's spread. Junctions as drawn: each inner 0.29 um contact region is shared
+* sum has the 18.4 um device's spread. Junctions as drawn: each inner 0.29 um contact region is shared
 * by two gates.
-xmf1 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmf2 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmf3 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmf4 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmf1 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4.6 l=0.9 ad=0.667 as=0.667 pd=4.89 ps=4.89
+xmf2 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4.6 l=0.9 ad=0.667 as=0.667 pd=4.89 ps=4.89
+xmf3 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4.6 l=0.9 ad=0.667 as=0.667 pd=4.89 ps=4.89
+xmf4 c VREG VREG VSS sky130_fd_pr__nfet_05v0_nvt w=4.6 l=0.9 ad=0.667 as=0.667 pd=4.89 ps=4.89
 .ends jts_header

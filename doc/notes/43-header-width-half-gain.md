@@ -32,3 +32,9 @@ needs about 18.4/0.9: a scratch copy with four 4.6 um fingers (the drawing's dif
 the header still inside the ring's height; `signoff extract` matched it, DRC not run) ran linesens at tt at
 127.57 kHz, line sensitivity 0.17 C/V, slope 3.87 %/C (extracted core). The plan's centre, 140 kHz,
 would take about 22/0.9.
+
+Fix (the lead's, after this note): four 4.6 um fingers, 18.4/0.9 (the drawing's diffusion 0.6 um
+taller; `signoff run signoff/jts_core.toml` passes DRC, LVS and the core's row, area unchanged at
+505.8 um2). `signoff sim signoff/jalthermosc.toml linesens --corner ss_cold,tt,ff_hot` on the
+extracted core at 1.8 V: 10.29 kHz, 127.57 kHz and 929.5 kHz; line sensitivity 0.082, 0.172 and
+0.732 C/V; slope 5.94, 3.87 and 1.87 %/C.
