@@ -26,10 +26,11 @@ VDD = 1.8
 HOLD_RELEASE_S = 20e-6
 RUN_PERIODS = 30
 SKIP_PERIODS = 5
-# The nominal ring's frequency at 1.8 V at the four conditions of the run (scratch runs of the
-# analog top, schematic), which sizes the run: samples run up to 30 % slower, so the run lasts
+# The nominal ring's frequency at 1.8 V at the four conditions (linesens on the extracted core at ss
+# and ff; scratch runs of the analog top at ss 70 C and ff 0 C), which sizes the run: samples run up
+# to 30 % slower, so the run lasts
 # RUN_PERIODS of a ring that much slower, at a hundredth of the nominal period a step at most.
-F_NOMINAL_HZ = {("ss", 0): 10.0e3, ("ss", 70): 216e3, ("ff", 0): 117e3, ("ff", 70): 965e3}
+F_NOMINAL_HZ = {("ss", 0): 10.3e3, ("ss", 70): 216e3, ("ff", 0): 117e3, ("ff", 70): 930e3}
 SLOW_MARGIN = 1.3
 
 DECK = """* lshift_mc: one mismatch sample of the analog top, {process} {temp} C, 1.8 V
