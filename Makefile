@@ -3,13 +3,17 @@
 # signed off. Work files go to build/ (never committed).
 
 CONFIG := signoff/jalthermosc.toml
+CORE_CONFIG := signoff/jts_core.toml
 PYTHON ?= python3
+# The layout script needs the klayout module (pip package klayout, or the design machines' $PYTHON_EXE).
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 FDC_VVP := build/fdc/jts_fdc.vvp
+CORE_GDS := build/layout/jts_core.gds
 JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: typ corners mc lshift-mc layout model fdc fdc-sim datasheet test
+.PHONY: typ corners mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for Icarus: a compile check (the macro bench compiles its own copy
 # into its run folder, where jts_top.spice loads it).
@@ -19,38 +23,56 @@ $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
 
 fdc-sim: $(FDC_VVP)
 
+# The drawn core: layout/jts_core.py writes its GDS (never committed); every configuration that
+# simulates jts_core reads it, since jts_core has a layout key (its extracted netlist is simulated).
+$(CORE_GDS): layout/jts_core.py
+	$(LAYOUT_PYTHON) layout/jts_core.py $@
+
+layout-gds: $(CORE_GDS)
+
+# The drawn core's sequence: the drawing, its own sign-off (Magic and KLayout DRC, netgen LVS,
+# extraction, the core's row), then the macro's typical run and the mismatch runs on the extracted core.
+layout: $(CORE_GDS)
+	signoff run $(CORE_CONFIG)
+	$(MAKE) typ
+	$(MAKE) mc
+
 # The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz
 # (bench macro, benches/macro.py, which compiles the converter's RTL into its run folder).
-typ:
+typ: $(CORE_GDS)
 	signoff sim $(CONFIG) macro --corner tt
 
 # The same run at slow, typical and fast (the corners ss_cold, tt, ff_hot: their process and
 # passives), each at 1.6 and 2.0 V and at 0 and 70 C: twelve runs, two at a time, each with its
 # die's trim words. Their figures go into $(CORNERS_OUT)/corners.md (printed); a run without a
 # value stands there as such and fails the target.
-corners:
+corners: $(CORE_GDS)
 	@rc=0; signoff sim $(CONFIG) macro --corner ss_cold,tt,ff_hot --at vdd=1.6,2.0 --at temp=0,70 \
 	    -j 2 --out $(CORNERS_OUT) || rc=1; \
 	$(PYTHON) benches/macro_table.py $(CORNERS_OUT) > $(CORNERS_OUT)/corners.md || rc=1; \
 	cat $(CORNERS_OUT)/corners.md; exit $$rc
 
 # Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
-mc:
+mc: $(CORE_GDS)
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
 	signoff sim $(CONFIG) mc --corner tt --samples 30
 	signoff sim $(CONFIG) mc --corner ff_hot --samples 30
 
 # The level shifter under mismatch, outside CI (design review F1): 200 fixed-seed samples of the
 # analog top at ss and ff, 0 and 70 C, 1.8 V, each counting OSC's edges against the ring's.
-lshift-mc:
+# Then the same run at reltol 1e-4, and the two compared (same edges, frequency within 0.01 %).
+lshift-mc: $(CORE_GDS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS)
+	signoff run signoff/lshift_mc.toml -j $(JOBS) -D reltol=1e-4 --out build/signoff/lshift_mc_reltol_1e-4
+	$(PYTHON) benches/lshift_mc_compare.py build/signoff/lshift_mc build/signoff/lshift_mc_reltol_1e-4
 
-# The tests: the measurement package's, then every check of the sign-off configuration.
-test: $(FDC_VVP)
+# The tests: the measurement package's, then every check of each sign-off configuration.
+test: $(FDC_VVP) $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # Commands of the specification not built yet: each stands in signoff/pending.
-layout model fdc datasheet:
+model fdc datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2
