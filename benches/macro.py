@@ -1,5 +1,6 @@
 """macro: the whole macro at the corner, from zero state to one conversion (a command bench;
-transistors of the analog part, schematic view until the core is drawn, with the converter's RTL).
+transistors of the analog part, with the drawn core's extracted netlist as signoff's
+configuration gives it, and the converter's RTL).
 
 The specification, section Figures, conversion_err_counts. jts_top from zero state (all nodes at
 0 V, VDD already at the corner's supply): RST_N rises, EN rises, the converter's wake sequence
@@ -51,11 +52,12 @@ T_REF_S = 1.0 / F_REF_HZ
 #      the estimation window at 70 C (two valid bits; the architecture, "Frequency plan"), with
 #      f(70) extrapolated from the readings as ln f linear in T: f60 (f60 / f10)^(1/5).
 # The readings are those of each process's nominal die at 1.8 V: OSC of the analog top (switch,
-# core, level shifter) with its load (jts_osc_load), gear, a maximum step of a hundredth of a
-# period, 40 periods after 0.3 ms; schematic, scratch runs (ngspice, the kit's combined models) of
-# the blocks as they stand on this branch. The rule gives ss P = 1, M = 64; tt P = 1, M = 128;
-# ff P = 4, M = 64; each threshold lies 6 % (tt's P) or more away from these readings.
-CAL_HZ = {"ss": (18.42e3, 158.4e3), "tt": (61.32e3, 380.3e3), "ff": (180.0e3, 785.5e3)}
+# extracted core, level shifter) with its load (jts_osc_load), gear, a maximum step of a
+# hundredth of a period, 40 periods after 0.3 ms; scratch runs (ngspice, the kit's combined
+# models) of the blocks and the drawn core as they stand on this branch. The rule gives ss P = 1,
+# M = 64; tt P = 1, M = 128; ff P = 4, M = 64. Closest to a threshold: ss's f(70) estimate needs
+# M >= 49.1 (2 % above M = 48), tt's 10 C reading is 6 % under 2 f_ref (P = 2).
+CAL_HZ = {"ss": (18.09e3, 150.4e3), "tt": (61.51e3, 365.4e3), "ff": (182.5e3, 763.1e3)}
 K_MIN_70C = 7
 
 
@@ -81,9 +83,9 @@ def trim_words(f10, f60):
 # only the time between points: the level shifter's and the converter's edges are resolved by the
 # step control and the bridges' breakpoints.
 F_NOMINAL_HZ = {
-    "ss": {0: 10.44e3, 10: 18.42e3, 27: 43.26e3, 60: 158.4e3, 70: 216.2e3},
-    "tt": {0: 37.02e3, 10: 61.32e3, 27: 128.9e3, 60: 380.3e3, 70: 489.2e3},
-    "ff": {0: 117.7e3, 10: 180.0e3, 27: 330.9e3, 60: 785.5e3, 70: 961.1e3},
+    "ss": {0: 10.28e3, 10: 18.09e3, 27: 42.09e3, 60: 150.4e3, 70: 204.0e3},
+    "tt": {0: 37.40e3, 10: 61.51e3, 27: 127.4e3, 60: 365.4e3, 70: 466.9e3},
+    "ff": {0: 120.6e3, 10: 182.5e3, 27: 329.8e3, 60: 763.1e3, 70: 928.7e3},
 }
 STEPS_PER_PERIOD = 40
 MAX_STEP_S = 1e-6
