@@ -6,7 +6,8 @@ corner's process and temperature, 1.8 V: from zero state with EN high, HOLD rele
 then RUN_PERIODS ring periods. Every ring period (OUTP's rising edges at half of VREG) must hold
 exactly one rising edge of OSC (at half of VDD), from the fifth period after the release on.
 Prints edge_errors (ring periods without exactly one OSC edge), ring_periods, and the
-frequencies of OSC and of the ring over the same edges. signoff runs this once per corner and
+frequencies of OSC and of the ring over the same edges. The waveform file is kept only for a
+sample with an edge error. signoff runs this once per corner and
 sample, with $SIGNOFF_HEADER (models, corner, seed, options) and $SIGNOFF_NETLIST (the cells).
 """
 import os
@@ -25,10 +26,11 @@ VDD = 1.8
 HOLD_RELEASE_S = 20e-6
 RUN_PERIODS = 30
 SKIP_PERIODS = 5
-# The nominal ring's frequency at 1.8 V at the four conditions of the run (scratch runs of the
-# analog top, schematic), which sizes the run: samples run up to 30 % slower, so the run lasts
+# The nominal ring's frequency at 1.8 V at the four conditions (linesens on the extracted core at ss
+# and ff; scratch runs of the analog top at ss 70 C and ff 0 C), which sizes the run: samples run up
+# to 30 % slower, so the run lasts
 # RUN_PERIODS of a ring that much slower, at a hundredth of the nominal period a step at most.
-F_NOMINAL_HZ = {("ss", 0): 10.0e3, ("ss", 70): 216e3, ("ff", 0): 117e3, ("ff", 70): 965e3}
+F_NOMINAL_HZ = {("ss", 0): 10.3e3, ("ss", 70): 216e3, ("ff", 0): 117e3, ("ff", 70): 930e3}
 SLOW_MARGIN = 1.3
 
 DECK = """* lshift_mc: one mismatch sample of the analog top, {process} {temp} C, 1.8 V
@@ -103,7 +105,10 @@ def main():
     except MeasurementError as e:
         print(f"lshift_mc: error: {e}", file=sys.stderr)
         return 1
-    emit("edge_errors", sum(1 for n in per_period if n != 1))
+    errors = sum(1 for n in per_period if n != 1)
+    if errors == 0:
+        os.remove(os.path.join(run_dir, "lshift_mc.dat"))  # 0.8 MB a sample; kept where an edge is wrong
+    emit("edge_errors", errors)
     emit("ring_periods", len(per_period))
     emit("freq_ring_hz", (len(ring) - 1) / (ring[-1] - ring[0]))
     if len(osc_in) > 1:
