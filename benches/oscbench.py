@@ -545,9 +545,33 @@ def bench_psrr(d):
     emit("sens_pct_per_c", 100 * sens)
 
 
-RING = "v(xdut.xcore.xring.{})"
-TAPS = [RING.format("p1"), RING.format("n2"), "v(xdut.outp)"]  # one a stage, as the edge travels
-INV = [RING.format("n1"), RING.format("p2"), "v(xdut.outn)"]   # their complements
+def ring_taps(netlist_text):
+    """The ring's taps, one a stage as the edge travels (p1, n2, OUTP), and their complements, as
+    vectors of the deck: v(xdut.xcore.xring.p1) in the schematic, v(xdut.xcore.xring_p1) in the
+    extracted core (its nets keep the schematic's names with / as _)."""
+    lines = netlist_text.splitlines()
+    try:
+        a = next(i for i, l in enumerate(lines) if l.split()[:2] and l.split()[0].lower() == ".subckt"
+                 and len(l.split()) > 1 and l.split()[1].lower() == "jts_core")
+    except StopIteration:
+        raise MeasurementError("the netlist has no subcircuit jts_core") from None
+    body = []
+    for line in lines[a + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            break
+        body.append(line)
+    words = {w.lower() for line in body for w in line.split()}
+    if any(line.split() and line.split()[0].lower() == "xring" for line in body):
+        ring = "v(xdut.xcore.xring.{})"
+    elif {"xring_p1", "xring_n1", "xring_p2", "xring_n2"} <= words:
+        ring = "v(xdut.xcore.xring_{})"
+    else:
+        raise MeasurementError("jts_core has neither an instance xring nor the nets xring_p1, xring_n1, "
+                               "xring_p2, xring_n2: the ring's taps can't be found")
+    return ([ring.format("p1"), ring.format("n2"), "v(xdut.outp)"],
+            [ring.format("n1"), ring.format("p2"), "v(xdut.outn)"])
+
+
 MODE_HELD_FROM_S = 50e-6  # the held state is reached from zero state by then (doc/notes)
 
 
@@ -558,17 +582,18 @@ def bench_mode(d):
     ring_hold); once released, one edge circulating and OUTP/OUTN in anti-phase, over MODE_PERIODS
     periods after settling. A wrong mode is the row's verdict (ring_mode_ok = 0), not an error."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
-    s = Session("mode", d, nominal=True, saves=["v(xdut.vreg)"] + TAPS + INV)
+    taps, inv = ring_taps(open(env("SIGNOFF_NETLIST")).read())
+    s = Session("mode", d, nominal=True, saves=["v(xdut.vreg)"] + taps + inv)
     seg = Segment(vdd, periods=MODE_PERIODS)
     run = Run("mode", temp, [seg], start="zero")
     rec = s.run([run], finished=False)[0]
     vreg = float(rec.wave["v(xdut.vreg)"][-1])
-    held_edges = [rising_edges(rec.t, rec.wave[k], vreg) for k in TAPS + INV]
+    held_edges = [rising_edges(rec.t, rec.wave[k], vreg) for k in taps + inv]
     emit("held_edges", sum(int(((e > MODE_HELD_FROM_S) & (e < run.release_s)).sum()) for e in held_edges))
     osc = rising_edges(rec.t, rec.wave["v(osc)"], vdd)
     osc = osc[osc > run.release_s]
     after = osc[seg.settle - 1] if len(osc) >= seg.settle else run.release_s
-    report_ring_mode(rec.wave, TAPS, INV, vreg, after, MODE_MIN_PERIODS)
+    report_ring_mode(rec.wave, taps, inv, vreg, after, MODE_MIN_PERIODS)
 
 
 def bench_active(d):
@@ -592,12 +617,13 @@ def bench_wakeup(d):
     corner's supply, EN rising at t0 = EN_S, HOLD released 4 reference cycles later; the run ends at
     t0 + 2 ms. A wrong ring mode fails the run."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
-    s = Session("wakeup", d, saves=["v(xdut.vreg)"] + TAPS + INV)
+    taps, inv = ring_taps(open(env("SIGNOFF_NETLIST")).read())
+    s = Session("wakeup", d, saves=["v(xdut.vreg)"] + taps + inv)
     run = Run("wakeup", temp, [], start="zero", end_s=WAKEUP_END_S + 1e-6, precision=WAKE_PRECISION)
     rec = s.run([run])[0]
     w = wakeup_time(rising_edges(rec.t, rec.wave["v(osc)"], vdd), EN_S, WAKEUP_END_S)
     vreg = float(rec.wave["v(xdut.vreg)"][-1])
-    if not report_ring_mode(rec.wave, TAPS, INV, vreg, EN_S + w.wakeup_s, MODE_MIN_PERIODS):
+    if not report_ring_mode(rec.wave, taps, inv, vreg, EN_S + w.wakeup_s, MODE_MIN_PERIODS):
         raise MeasurementError("wrong ring mode: the run has no wake-up time")
     emit("wakeup_ms", 1e3 * w.wakeup_s)
     emit("final_freq_hz", 1.0 / w.final_period_s)

@@ -184,3 +184,18 @@ def test_deck(monkeypatch, tmp_path):
         [Run("wakeup", 0.0, [], start="zero", end_s=2e-3, precision=oscbench.WAKE_PRECISION)])
     assert "ajts_cnt" not in fixed and "stop when" not in fixed and " uic" in fixed
     assert ".ic v(jts_vs)={jts_u1} v(vdd)={jts_u1}" in fixed and "option method=gear reltol=0.001 chgtol=1e-15" in fixed
+
+
+def test_ring_taps_schematic_and_extracted():
+    sch = ".subckt jts_core VDDSW VSS HOLD VREG OUTP OUTN\nxhdr VDDSW VREG VSS jts_header\n" \
+          "xring VREG VSS HOLD OUTP OUTN jts_ring\n.ends jts_core\n"
+    taps, inv = oscbench.ring_taps(sch)
+    assert taps == ["v(xdut.xcore.xring.p1)", "v(xdut.xcore.xring.n2)", "v(xdut.outp)"]
+    assert inv == ["v(xdut.xcore.xring.n1)", "v(xdut.xcore.xring.p2)", "v(xdut.outn)"]
+    ext = ".subckt jts_core VDDSW VSS HOLD VREG OUTP OUTN\nX0 xring_p1 xring_n1 VSS VSS n w=1 l=1\n" \
+          "X1 xring_p2 xring_n2 VSS VSS n w=1 l=1\n.ends\n"
+    assert oscbench.ring_taps(ext)[0][0] == "v(xdut.xcore.xring_p1)"
+    with pytest.raises(MeasurementError, match="taps can't be found"):
+        oscbench.ring_taps(".subckt jts_core A\nX0 a b c d n\n.ends\n")
+    with pytest.raises(MeasurementError, match="no subcircuit jts_core"):
+        oscbench.ring_taps(".subckt other A\n.ends\n")
