@@ -78,7 +78,7 @@ PERIODS = 8           # whole periods measured in each segment (the period repea
 PSRR_PERIODS = 16     # the specification, supply_shift_c: the frequency over 16 periods
 ACTIVE_PERIODS = 16   # the specification, active_current_na: at least 16 whole periods
 MODE_PERIODS = 8      # the mode bench: whole periods after settling (its check needs 4)
-STEPS_PER_PERIOD = 5
+STEPS_PER_PERIOD = 5  # the maximum step, a fifth of the expected period: it binds nowhere (doc/notes)
 FLOOR_HZ = 8e3        # the slowest frequency that the plan allows (architecture: ss_cold >= 8 kHz)
 BOUND_PERIODS = 3.0   # a run's bound: this many times its count of the longest period expected
 SLOPE_FAST = 0.06     # 1/C: scales a period to a hotter run's, on the short side (S <= 6 %/C)
@@ -98,14 +98,15 @@ SUPPLIES = (1.6, 1.8, 2.0)    # line sensitivity (the specification, line_sensit
 # Precision of the runs. The ring's nodes move a few fC an edge, below ngspice's default chgtol
 # (1e-14 C): at the default the step is not error-controlled on them, and the frequency wanders by
 # about 3e-3 from segment to segment (line sensitivity at tt: 0.36 C/V, and 0.51 C/V in a run twice
-# as long); at chgtol 1e-15 still 0.12 against 0.06 C/V. With chgtol = 1e-16 the figures hold
-# within 0.003 C under every check (doc/notes).
+# as long); at chgtol 1e-15 still 0.12 against 0.06 C/V. At chgtol = 1e-16, 0.0816 and 0.0800 C/V
+# (doc/notes give each bench's checks).
 PRECISION = {"method": "gear", "reltol": 1e-3, "chgtol": 1e-16}
 # ngspice lowers trtol from 7 to 1 when a deck has XSPICE devices (here only the edge counter, whose
 # bridges read OSC and drive the control signals): xtrtol keeps the default 7.
 XTRTOL = 7
-# OSC's edges last a fraction of a nanosecond: the run that measures their 10-90 % transitions
-# (freq's "edge" run, a few periods) resolves them with a tighter error control (doc/notes).
+# OSC's edges last a fraction of a nanosecond: at reltol 1e-3 the steps straddle them and the
+# 10-90 % transition reads 6 to 11 ns, at 1e-4 0.42 ns (1.25e-5: 0.42 ns). The run that measures
+# them (freq's "edge" run, a few periods) takes the tighter error control (doc/notes).
 EDGE_PRECISION = {"method": "gear", "reltol": 1e-4, "chgtol": 1e-16}
 EDGE_PERIODS = 4
 # The wake-up figure and the header's settling band judge periods and VREG to 1 %: their long runs
