@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: typ corners mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
+.PHONY: typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
 
 # The converter's RTL compiled for Icarus: a compile check (the macro bench compiles its own copy
 # into its run folder, where jts_top.spice loads it).
@@ -65,6 +65,11 @@ lshift-mc: $(CORE_GDS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS) -D reltol=1e-4 --out build/signoff/lshift_mc_reltol_1e-4
 	$(PYTHON) benches/lshift_mc_compare.py build/signoff/lshift_mc build/signoff/lshift_mc_reltol_1e-4
+
+# The crossings beyond the three corners, outside CI: ff at 1.6 V, 70 C and each process with the
+# opposite res/cap corner, each block's shortest bench (signoff/crossings.toml).
+crossings: $(CORE_GDS)
+	signoff run signoff/crossings.toml -j $(JOBS)
 
 # The tests: the measurement package's, then every check of each sign-off configuration.
 test: $(FDC_VVP) $(CORE_GDS)
