@@ -13,7 +13,16 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
+
+# The Python packages that the benches, the measurement package and its tests import (numpy; pytest
+# for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
+# step of its own.
+py-deps:
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy
+
+py-test-deps: py-deps
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
 
 # The converter's RTL compiled for Icarus: a compile check (the macro bench compiles its own copy
 # into its run folder, where jts_top.spice loads it).
@@ -26,7 +35,10 @@ fdc-sim: $(FDC_VVP)
 # The drawn core: layout/jts_core.py writes its GDS (never committed); every configuration that
 # simulates jts_core reads it, since jts_core has a layout key (its extracted netlist is simulated).
 $(CORE_GDS): layout/jts_core.py
-	$(LAYOUT_PYTHON) layout/jts_core.py $@
+	@py="$(LAYOUT_PYTHON)"; if ! $$py -c 'import klayout.db' 2>/dev/null; then \
+	  echo "$$py has no klayout module: installing the pip package klayout for $(PYTHON)"; \
+	  $(PYTHON) -m pip install --no-cache-dir -q klayout && py="$(PYTHON)"; fi; \
+	$$py layout/jts_core.py $@
 
 layout-gds: $(CORE_GDS)
 
@@ -39,21 +51,21 @@ layout: $(CORE_GDS)
 
 # The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz
 # (bench macro, benches/macro.py, which compiles the converter's RTL into its run folder).
-typ: $(CORE_GDS)
+typ: py-deps $(CORE_GDS)
 	signoff sim $(CONFIG) macro --corner tt
 
 # The same run at slow, typical and fast (the corners ss_cold, tt, ff_hot: their process and
 # passives), each at 1.6 and 2.0 V and at 0 and 70 C: twelve runs, two at a time, each with its
 # die's trim words. Their figures go into $(CORNERS_OUT)/corners.md (printed); a run without a
 # value stands there as such and fails the target.
-corners: $(CORE_GDS)
+corners: py-deps $(CORE_GDS)
 	@rc=0; signoff sim $(CONFIG) macro --corner ss_cold,tt,ff_hot --at vdd=1.6,2.0 --at temp=0,70 \
 	    -j 2 --out $(CORNERS_OUT) || rc=1; \
 	$(PYTHON) benches/macro_table.py $(CORNERS_OUT) > $(CORNERS_OUT)/corners.md || rc=1; \
 	cat $(CORNERS_OUT)/corners.md; exit $$rc
 
 # Fixed-seed mismatch of the oscillator and header, 30 samples, at every corner.
-mc: $(CORE_GDS)
+mc: py-deps $(CORE_GDS)
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
 	signoff sim $(CONFIG) mc --corner tt --samples 30
 	signoff sim $(CONFIG) mc --corner ff_hot --samples 30
@@ -61,18 +73,18 @@ mc: $(CORE_GDS)
 # The level shifter under mismatch, outside CI (design review F1): 200 fixed-seed samples of the
 # analog top at ss and ff, 0 and 70 C, 1.8 V, each counting OSC's edges against the ring's.
 # Then the same run at reltol 1e-4, and the two compared (same edges, frequency within 0.01 %).
-lshift-mc: $(CORE_GDS)
+lshift-mc: py-deps $(CORE_GDS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS)
 	signoff run signoff/lshift_mc.toml -j $(JOBS) -D reltol=1e-4 --out build/signoff/lshift_mc_reltol_1e-4
 	$(PYTHON) benches/lshift_mc_compare.py build/signoff/lshift_mc build/signoff/lshift_mc_reltol_1e-4
 
 # The crossings beyond the three corners, outside CI: ff at 1.6 V, 70 C and each process with the
 # opposite res/cap corner, each block's shortest bench (signoff/crossings.toml).
-crossings: $(CORE_GDS)
+crossings: py-deps $(CORE_GDS)
 	signoff run signoff/crossings.toml -j $(JOBS)
 
 # The tests: the measurement package's, then every check of each sign-off configuration.
-test: $(FDC_VVP) $(CORE_GDS)
+test: py-test-deps $(FDC_VVP) $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
