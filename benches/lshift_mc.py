@@ -17,7 +17,7 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from jts.cli import emit  # noqa: E402
+from jts.cli import emit, signoff_env  # noqa: E402
 from jts.edges import rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.io import read_wrdata  # noqa: E402
@@ -56,13 +56,6 @@ wrdata lshift_mc.dat v(osc) v(xdut.outp) v(xdut.vreg)
 """
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise MeasurementError(f"${name} is not set: run this bench through signoff")
-    return v
-
-
 def nominal_freq(process, temp):
     key = (process, round(temp))
     if key not in F_NOMINAL_HZ:
@@ -73,12 +66,12 @@ def nominal_freq(process, temp):
 
 def main():
     try:
-        run_dir = env("SIGNOFF_DIR")
-        process = env("SIGNOFF_PROCESS")
-        temp = float(env("SIGNOFF_TEMP"))
+        run_dir = signoff_env("SIGNOFF_DIR")
+        process = signoff_env("SIGNOFF_PROCESS")
+        temp = float(signoff_env("SIGNOFF_TEMP"))
         f_nom = nominal_freq(process, temp)
-        deck = DECK.format(process=process, temp=f"{temp:g}", header=env("SIGNOFF_HEADER"),
-                           netlist=env("SIGNOFF_NETLIST"), root=os.path.abspath(ROOT), vdd=VDD,
+        deck = DECK.format(process=process, temp=f"{temp:g}", header=signoff_env("SIGNOFF_HEADER"),
+                           netlist=signoff_env("SIGNOFF_NETLIST"), root=os.path.abspath(ROOT), vdd=VDD,
                            hold=HOLD_RELEASE_S, hold_end=HOLD_RELEASE_S + 5e-9,
                            tstep=f"{1 / f_nom / 100:.4g}",
                            tstop=f"{HOLD_RELEASE_S + RUN_PERIODS * SLOW_MARGIN / f_nom:.4g}")

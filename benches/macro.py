@@ -30,7 +30,7 @@ import time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from jts.cli import emit  # noqa: E402
+from jts.cli import emit, signoff_env  # noqa: E402
 from jts.edges import falling_edges, rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.freq import frequency, window_mean  # noqa: E402
@@ -169,13 +169,6 @@ LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simula
                        r"Unable to open input file|^Undefined parameter", re.M)
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise MeasurementError(f"${name} is not set: run this bench through signoff")
-    return v
-
-
 def expected_freq(process, temp):
     """The nominal die's frequency at temp (ln f interpolated, and extrapolated, in T)."""
     table = sorted(F_NOMINAL_HZ[process].items())
@@ -191,7 +184,8 @@ def write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m):
     trim_drivers = "\n".join(f"r{pin} {pin} {'vsup' if bit else '0'} 8k" for pin, bit in levels.items())
     tmax = min(MAX_STEP_S, 1.0 / (expected_freq(process, temp) * STEPS_PER_PERIOD))
     deck = DECK.format(
-        corner=corner, process=process, temp=temp, header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"), root=ROOT,
+        corner=corner, process=process, temp=temp, header=signoff_env("SIGNOFF_HEADER"),
+        netlist=signoff_env("SIGNOFF_NETLIST"), root=ROOT,
         vdd=vdd, edge=EDGE_S, clk_high=f"{T_REF_S / 2 - EDGE_S:.9g}", t_ref=f"{T_REF_S:.9g}",
         rst_rise=RST_RISE_S, rst_rise_end=RST_RISE_S + EDGE_S,
         en_rise=EN_RISE_S, en_rise_end=EN_RISE_S + EDGE_S,
@@ -302,9 +296,9 @@ def measure(run_dir, vdd, trim_p):
 
 def main():
     try:
-        run_dir = env("SIGNOFF_DIR")
-        corner, process = env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS")
-        vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
+        run_dir = signoff_env("SIGNOFF_DIR")
+        corner, process = signoff_env("SIGNOFF_CORNER"), signoff_env("SIGNOFF_PROCESS")
+        vdd, temp = float(signoff_env("SIGNOFF_VDD")), float(signoff_env("SIGNOFF_TEMP"))
         if process not in CAL_HZ:
             raise MeasurementError(f"process {process!r} has no calibration readings here "
                                    f"(known: {', '.join(CAL_HZ)})")

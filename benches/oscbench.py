@@ -62,7 +62,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 sys.path.insert(0, ROOT)
 
 from jts import trim  # noqa: E402
-from jts.cli import emit, report_ring_mode  # noqa: E402
+from jts.cli import emit, signoff_env, report_ring_mode  # noqa: E402
 from jts.edges import rising_edges, transitions  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.freq import MIN_PERIODS, charge_per_period, settled_frequency, window_mean  # noqa: E402
@@ -119,16 +119,9 @@ COUNTER_DIVIDE = 2_000_000  # the counters' d_fdiv: rises at the n-th edge and s
 UNUSED_COUNT = COUNTER_DIVIDE // 4
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise MeasurementError(f"${name} is not set: run this bench through signoff")
-    return v
-
-
 def env_float(name):
     try:
-        return float(env(name))
+        return float(signoff_env(name))
     except ValueError:
         raise MeasurementError(f"${name} = {os.environ.get(name)!r} is not a number") from None
 
@@ -276,7 +269,7 @@ class Session:
     def __init__(self, bench, run_dir, nominal=False, probe_header=False, saves=()):
         self.bench, self.dir = bench, run_dir
         self.nominal, self.probe_header, self.saves = nominal, probe_header, list(saves)
-        self.header, self.netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        self.header, self.netlist = signoff_env("SIGNOFF_HEADER"), signoff_env("SIGNOFF_NETLIST")
         self.mode = check_mode()
 
     # --- the deck
@@ -358,7 +351,7 @@ class Session:
             last = seg or (run.segments[-1] if run.segments else None)
             if nseg:
                 p[f"jts_n{j}"] = total
-            p[f"jts_u{j}"] = f"{last.vdd:g}" if last else env("SIGNOFF_VDD")
+            p[f"jts_u{j}"] = f"{last.vdd:g}" if last else signoff_env("SIGNOFF_VDD")
             p[f"jts_w{j}"] = int(last.wave) if last else 0
         p["jts_en0"] = 1 if run.start == "held" else 0
         p["jts_ens"] = f"{max(run.en_s, EDGE_S):.9g}"
@@ -583,7 +576,7 @@ def bench_mode(d):
     ring_hold); once released, one edge circulating and OUTP/OUTN in anti-phase, over MODE_PERIODS
     periods after settling. A wrong mode is the row's verdict (ring_mode_ok = 0), not an error."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
-    taps, inv = ring_taps(open(env("SIGNOFF_NETLIST")).read())
+    taps, inv = ring_taps(open(signoff_env("SIGNOFF_NETLIST")).read())
     s = Session("mode", d, nominal=True, saves=["v(xdut.vreg)"] + taps + inv)
     seg = Segment(vdd, periods=MODE_PERIODS)
     run = Run("mode", temp, [seg], start="zero")
@@ -618,7 +611,7 @@ def bench_wakeup(d):
     corner's supply, EN rising at t0 = EN_S, HOLD released 4 reference cycles later; the run ends at
     t0 + 2 ms. A wrong ring mode fails the run."""
     vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
-    taps, inv = ring_taps(open(env("SIGNOFF_NETLIST")).read())
+    taps, inv = ring_taps(open(signoff_env("SIGNOFF_NETLIST")).read())
     s = Session("wakeup", d, saves=["v(xdut.vreg)"] + taps + inv)
     run = Run("wakeup", temp, [], start="zero", end_s=WAKEUP_END_S + 1e-6, precision=WAKE_PRECISION)
     rec = s.run([run])[0]
@@ -705,7 +698,7 @@ def main(argv):
         print(f"usage: oscbench.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](env("SIGNOFF_DIR"))
+        BENCHES[argv[1]](signoff_env("SIGNOFF_DIR"))
     except MeasurementError as e:
         print(f"oscbench {argv[1]}: error: {e}", file=sys.stderr)
         return 1

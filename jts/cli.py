@@ -8,6 +8,7 @@ figures it measured. Usage errors exit 2.
 """
 
 import argparse
+import os
 import sys
 
 from . import trim
@@ -26,6 +27,14 @@ WRONG_MODE = 3
 
 def emit(name, value):
     print(f"{name} = {value:.10g}")
+
+
+def signoff_env(name):
+    """A variable that signoff sets for a command bench ($SIGNOFF_DIR, $SIGNOFF_HEADER, ...)."""
+    v = os.environ.get(name)
+    if not v:
+        raise MeasurementError(f"${name} is not set: run this bench through signoff")
+    return v
 
 
 def _names(text):

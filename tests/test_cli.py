@@ -190,3 +190,16 @@ def test_python_m_jts(wrdata, tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and bad.stdout == ""
     assert "none.txt: no such file" in bad.stderr
+
+
+def test_signoff_env_names_the_missing_variable(monkeypatch):
+    from jts.cli import signoff_env
+    from jts.errors import MeasurementError
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError, match=r"\$SIGNOFF_DIR is not set"):
+        signoff_env("SIGNOFF_DIR")
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    with pytest.raises(MeasurementError):
+        signoff_env("SIGNOFF_DIR")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert signoff_env("SIGNOFF_DIR") == "/tmp/run"
