@@ -44,15 +44,15 @@ The second review's cases, in brief:
    * - R3
      - the differential ring can start in a wrong mode
      - bench mode (one edge, OUTP/OUTN in anti-phase, from zero state, mismatch off) at every corner; the wake-up post script fails a wrong mode; a planted fault (HOLD removed)
-     - partly shown: mode met at every corner of `signoff run` (row ring_mode); the planted fault is not built yet (signoff/pending)
+     - shown (extracted core): rows ring_start (bench mode: one edge, OUTP and OUTN in anti-phase, from zero state, mismatch off) and ring_hold (no edge while held) met at ss_cold, tt and ff_hot in CI, and at the three crossings of make crossings; the wake-up run fails on a wrong mode; the planted fault hold_removed (drawing and schematic) fails ring_hold in CI
    * - R4
      - a header whose only load is the ring is a slow follower
      - bench wakeup at ss_cold; a header bench printing VREG against temperature and supply
-     - shown on the schematic: the follower header was replaced by a twice-cascoded native current source (docs/notes, line sensitivity attempts); bench header prints VREG at 0/27/70 C and 1.6/2.0 V (tt: 0.449/0.475/0.527 V, 0.4750/0.4751 V) and the project row vreg_settle (<= 0.4 ms: 0.12 ms at tt and ss_cold); wake-up 0.276 ms at ss_cold
+     - shown (extracted core): the header is a twice-cascoded native current source; row vreg_settle (<= 0.4 ms) and row wakeup met at every corner in CI (figures in the README's results table); bench header prints VREG against temperature and supply
    * - R5
      - a window started on a common edge loses a count
      - converter's window on slower-clock edges; row typ_conversion within one count
-     - shown at tt: typ_conversion met (bench typ); the self-checking bench over random phases and ratios is not built (signoff/pending)
+     - shown on transistors: rows conversion_typical and conversion (bench macro, within one count of the faster counter) met at ss_cold, tt and ff_hot in CI, and in the twelve runs of make corners; the self-checking bench over random phases and ratios is the next issue's (signoff/pending)
    * - R6
      - aborts rest on the stopped clock
      - reset test: missing reference, stopped oscillator, EN and RST_N low mid-window, trim change mid-conversion
@@ -64,11 +64,11 @@ The second review's cases, in brief:
    * - R8
      - the ss_cold frequency floor contradicted the typical range
      - typ prints f and S; the corner runs print f; active_current row
-     - partly shown: typ prints f (128 kHz at tt), linesens prints f and S at every corner (tt: 128.2 kHz, 3.96 %/C; ss_cold ~10.4 kHz, ff_hot ~0.96 MHz); node capacitance is estimated in the ring's comments (10-12 fF plus 3 fF of wiring, under the 25 fF budget); active_current 24.8 nA at tt
+     - shown (extracted core): bench freq prints f and S at every corner (10.3 kHz at ss_cold, 128 kHz at tt, 0.93 MHz at ff_hot, CI); the header's current source was widened to 18.4/0.9 to bring tt back into 120-160 kHz once the drawn wiring was in (doc/notes); row active_current met at tt
    * - R9
      - the simulation budget did not fit a 2-core CI
      - CI prints each configuration's wall time; one mismatch sample timed at ss_cold
-     - missed: CI prints its step times; one mismatch sample takes ~4.7 core-minutes at tt (budget 1), and the whole run about an hour on 8 cores (signoff/pending, r9-simulation-budget)
+     - partly: the whole signoff run is inside 200 core-minutes (.ci/run prints each bench's core-minutes); one mismatch sample takes 27-30 s of one core on average, up to 44 s on a loaded machine, and the wake-up run at ff_hot about 250 s against 2 minutes a bench (signoff/pending, simulation-budget)
    * - R10
      - model agreement checked on its own fit points
      - model bench prints f and S errors at each corner
@@ -84,19 +84,19 @@ The second review's cases, in brief:
    * - S3
      - the START handshake was undefined
      - a bench that raises START off the reference's edges, during the wake, and holds it
-     - partly fixed: a rising START requests one conversion and clears DONE and ERR at once, a START raised during the wake stays pending, a START held high starts nothing more (rtl/jts_fdc.sv); the bench case is open (signoff/pending)
+     - partly fixed: the RTL takes a rising START, clears DONE and ERR at once and keeps a START raised during the wake pending; bench macro raises START off the reference's edges during the wake and holds it until BUSY rises, at every corner in CI; the converter bench's cases are the next issue's (signoff/pending)
    * - F1
      - the level shifter is a ratio design that loses edges under mismatch
      - mc at every corner with every sample giving a value (CI); the shifter under mismatch, 200 samples at ss and ff, 0 and 70 C, outside CI and recorded; the same figures at reltol = 1e-3 and the default chgtol as at 1e-4
-     - open
+     - shown for edges, open for one bound: a new ratio-free, stateless level shifter (spice/jts_lshift.spice); every mismatch sample of row inaccuracy gives a value at every corner in CI; make lshift-mc: no lost or extra edge in 200 samples at each of ss and ff, 0 and 70 C, at reltol 1e-3 (default chgtol) and 1e-4 alike; the frequency moves up to 0.09 % between the two tolerances, against 0.01 %, through the ring's own numerics (signoff/pending, lshift-reltol-frequency; doc/notes)
    * - F2
      - the inaccuracy's systematic part is the batch curve's own misfit
      - mc prints the nominal's own trimmed error (inaccuracy_systematic_c) beside the figure
-     - open
+     - shown: bench mc prints inaccuracy_systematic_c beside inaccuracy_c and untrimmed_c at every corner in CI
    * - F3
      - the header, not the SCCF cells, sets S
      - freq bench prints the header's current and the charge per period at 0, 27 and 70 C
-     - open
+     - shown: bench freq prints the header's current and the charge per period at 0, 27 and 70 C at every corner in CI (tt: the current spans about 17x, the charge per period grows about 37 %); the README states the split
    * - F4
      - TRIM_P cancels out of the LUT's index
      - converter bench: TRIM_P = 0 and 3 at the same prescaled ratio select their own entries; resolution rows
@@ -104,15 +104,15 @@ The second review's cases, in brief:
    * - F5
      - the simulation does not fit a 2-core CI
      - `.ci/run` prints each bench's core-minutes and the total: <= 200 core-minutes and <= 30 min on 8 cores
-     - open
+     - shown for the whole run, open for two per-run budgets: .ci/run prints each bench's core-minutes and the total (inside 200 core-minutes); see R9
    * - F6
      - the main function has never run away from tt
      - bench macro at ss_cold, tt and ff_hot in CI (rows conversion_typical, conversion); make corners (twelve runs) recorded
-     - open
+     - shown: bench macro at ss_cold, tt and ff_hot in CI; make corners, twelve runs, each within one count (README)
    * - G1
      - the conversion figure counted a prescaled count as P counts
      - bench macro at ff_hot with P > 1
-     - open
+     - shown: the figure counts N_fast = max(N_OSC, N_REF) in the converter's own counts; bench macro at ff_hot runs P = 4 (interim trim rule, stated in benches/macro.py)
    * - G2
      - START taken only after the oscillator domain's release deadlocks on a dead OSC
      - converter bench: OSC stuck low and high, START raised during the wake: ERR within about 70 reference cycles; TRIM_P changed between conversions with OSC running
@@ -120,7 +120,7 @@ The second review's cases, in brief:
    * - G3
      - the shifter's current left no room for a logic edge, and a starved OSC edge passes every row
      - project row on OSC's 10-90 % transition at every corner; active row
-     - open
+     - shown: project row osc_transition (OSC's 10-90 % into the converter's clock input and its wire, <= 1.5 ns) met at every corner in CI and at the crossings; row active_current met at tt
    * - G4
      - the three-term model form cannot hold S within 1 %
      - model bench prints the S error at each corner
@@ -132,4 +132,4 @@ The second review's cases, in brief:
    * - G6
      - the plan's ring row said HOLD leaves cell 1's OUTN free
      - row ring_hold and the planted fault hold_removed
-     - open
+     - shown: row ring_hold and the planted fault hold_removed in CI
