@@ -11,7 +11,6 @@ sample with an edge error. signoff runs this once per corner and
 sample, with $SIGNOFF_HEADER (models, corner, seed, options) and $SIGNOFF_NETLIST (the cells).
 """
 import os
-import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -21,6 +20,7 @@ from jts.cli import emit, signoff_env  # noqa: E402
 from jts.edges import rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.io import read_wrdata  # noqa: E402
+from ngrun import run_ngspice  # noqa: E402
 
 VDD = 1.8
 HOLD_RELEASE_S = 20e-6
@@ -78,11 +78,7 @@ def main():
         path = os.path.join(run_dir, "lshift_mc.sp")
         with open(path, "w") as fh:
             fh.write(deck)
-        with open(os.path.join(run_dir, "lshift_mc.log"), "w") as log:
-            rc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-        if rc != 0:
-            raise MeasurementError(f"ngspice exited {rc} on {path}: see lshift_mc.log")
+        run_ngspice(path, run_dir, "lshift_mc.log")
         wave = read_wrdata(os.path.join(run_dir, "lshift_mc.dat"),
                            ["v(osc)", "v(xdut.outp)", "v(xdut.vreg)"])
         t = wave["time"]

@@ -22,10 +22,8 @@ time (BUSY's rise to DONE's rise), the time from EN to BUSY and the simulation's
 """
 import math
 import os
-import re
 import subprocess
 import sys
-import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
@@ -35,6 +33,7 @@ from jts.edges import falling_edges, rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.freq import frequency, window_mean  # noqa: E402
 from jts.io import read_wrdata  # noqa: E402
+from ngrun import run_ngspice  # noqa: E402
 
 F_REF_HZ = 32768.0
 T_REF_S = 1.0 / F_REF_HZ
@@ -162,13 +161,6 @@ wrdata macro.dat v(en) v(start) v(osc) v(busy) v(done) v(err) v(xtop.hold) v(xto
 .endc
 """
 
-# Lines of an ngspice log that void the run (as signoff reads its own decks' logs). The stop at
-# DONE prints "tran simulation interrupted", which is the run's planned end, not an error.
-LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                       r"Timestep too small|interrupted due to error|no such command|"
-                       r"Unable to open input file|^Undefined parameter", re.M)
-
-
 def expected_freq(process, temp):
     """The nominal die's frequency at temp (ln f interpolated, and extrapolated, in T)."""
     table = sorted(F_NOMINAL_HZ[process].items())
@@ -208,21 +200,10 @@ def compile_rtl(run_dir):
         raise MeasurementError(f"iverilog exited {done.returncode}: {done.stderr.strip()[:400]}")
 
 
-def run_ngspice(run_dir, deck):
-    log_path = os.path.join(run_dir, "macro.log")
-    start = time.monotonic()
-    with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    wall = time.monotonic() - start
-    with open(log_path, errors="replace") as fh:
-        text = fh.read()
-    bad = [m.group(0).strip() for m in LOG_ERROR.finditer(text)]
-    if rc != 0 or bad:
-        raise MeasurementError(f"ngspice exited {rc}{': ' + '; '.join(bad[:3]) if bad else ''} "
-                               f"(see {log_path})")
+def run_deck(run_dir, deck):
+    wall, text = run_ngspice(deck, run_dir, "macro.log")
     if "Override trtol to 7" not in text:
-        raise MeasurementError(f"ngspice did not take xtrtol=7 (see {log_path})")
+        raise MeasurementError(f"ngspice did not take xtrtol=7 (see {os.path.join(run_dir, 'macro.log')})")
     return wall
 
 
@@ -305,7 +286,7 @@ def main():
         trim_p, trim_m = trim_words(*CAL_HZ[process])
         compile_rtl(run_dir)
         deck, tmax = write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m)
-        wall = run_ngspice(run_dir, deck)
+        wall = run_deck(run_dir, deck)
         emit("trim_p", trim_p)
         emit("trim_m", trim_m)
         emit("prescaler_p", 2 ** trim_p)

@@ -55,7 +55,6 @@ plain run. They are never CI runs.
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -71,6 +70,8 @@ from jts.mode import MIN_PERIODS as MODE_MIN_PERIODS  # noqa: E402
 from jts.segments import windows  # noqa: E402
 from jts.temp_equiv import line_sensitivity, sensitivity, shift_c  # noqa: E402
 from jts.wakeup import wakeup_time  # noqa: E402
+# ngspice_errors is imported for the tests of the log check (tests/test_oscbench.py)
+from ngrun import ngspice_errors, run_ngspice  # noqa: E402,F401
 
 # --- run lengths, by count of OSC's rising edges
 SETTLE_EDGES = 3      # left out at the start of each segment (doc/notes: settled from the first)
@@ -242,27 +243,6 @@ def step_and_bound(run, previous, mode=""):
 # Sessions
 
 
-STOPPED = re.compile(r"condition met: stop\s+when")
-
-
-def ngspice_errors(text):
-    """Lines of an ngspice log that void its results. ngspice reports a run that `stop when` ended
-    as "Too many iterations without convergence" and "tran simulation interrupted" right after its
-    "condition met" line: that is the stop, not an error."""
-    lines = text.splitlines()
-    bad = []
-    for i, line in enumerate(lines):
-        s = line.strip()
-        if re.search(r"Too many iterations without convergence|simulation interrupted", s):
-            if not STOPPED.search("\n".join(lines[max(0, i - 3):i + 1])):
-                bad.append(s)
-        elif re.match(r"(?i)(error|fatal)\b", s) or re.search(
-                r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|"
-                r"is not available|Undefined parameter|Unable to open", s, re.I):
-            bad.append(s)
-    return bad
-
-
 class Session:
     """One ngspice session: the circuit once, then its runs one after the other."""
 
@@ -387,15 +367,7 @@ class Session:
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as fh:
             fh.write(self.deck(runs))
-        log = os.path.join(self.dir, f"{name}.log")
-        with open(log, "w") as fh:
-            rc = subprocess.run(["ngspice", "-b", path], cwd=self.dir, stdout=fh,
-                                stderr=subprocess.STDOUT).returncode
-        if rc != 0:
-            raise MeasurementError(f"ngspice exited {rc} on {path}: see {name}.log")
-        bad = ngspice_errors(open(log, errors="replace").read())
-        if bad:
-            raise MeasurementError(f"ngspice on {path}: {bad[0]} (see {name}.log)")
+        run_ngspice(path, self.dir, f"{name}.log")
         return [Record(os.path.join(self.dir, self.datafile(r)), r, finished) for r in runs]
 
 
