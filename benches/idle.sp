@@ -1,4 +1,5 @@
-* idle: powered-down analog current (transistors; schematic view).
+* idle: powered-down analog current (transistors: the extracted core, the shifter and switch from
+* their schematics).
 * The specification, section Figures, pd_current_na: EN low, taken from a transient after the
 * circuit has settled, not from an operating point. The macro runs first from zero state (EN high,
 * HOLD released at 20 us), EN falls at 100 us and HOLD with it (the converter drops HOLD when EN

@@ -1,8 +1,8 @@
 """lshift_mc: the level shifter under mismatch (design review F1; a command bench of
 signoff/lshift_mc.toml, run by `make lshift-mc`, outside CI).
 
-One mismatch sample of the analog top (switch, header, ring, level shifter; schematic view) at the
-corner's process and temperature, 1.8 V: from zero state with EN high, HOLD released at 20 us,
+One mismatch sample of the analog top (switch, header, ring, level shifter; the core extracted,
+the shifter and switch from their schematics) at the corner's process and temperature, 1.8 V: from zero state with EN high, HOLD released at 20 us,
 then RUN_PERIODS ring periods. Every ring period (OUTP's rising edges at half of VREG) must hold
 exactly one rising edge of OSC (at half of VDD), from the fifth period after the release on.
 Prints edge_errors (ring periods without exactly one OSC edge), ring_periods, and the
@@ -28,8 +28,8 @@ RUN_PERIODS = 30
 SKIP_PERIODS = 5
 # The nominal ring's frequency at 1.8 V at the four conditions (linesens on the extracted core at ss
 # and ff; scratch runs of the analog top at ss 70 C and ff 0 C), which sizes the run: samples run up
-# to 30 % slower, so the run lasts
-# RUN_PERIODS of a ring that much slower, at a hundredth of the nominal period a step at most.
+# to 30 % slower, so the run lasts RUN_PERIODS of a ring that much slower, at a hundredth of the
+# nominal period a step at most.
 F_NOMINAL_HZ = {("ss", 0): 10.3e3, ("ss", 70): 216e3, ("ff", 0): 117e3, ("ff", 70): 930e3}
 SLOW_MARGIN = 1.3
 

@@ -636,8 +636,8 @@ MC_VDD = 1.8                              # the row is at 1.8 V at every corner
 
 
 def bench_mc(d):
-    """One mismatch sample of the inaccuracy row (the specification, inaccuracy_c; schematic view
-    until the core is drawn, then the extracted core): the corner's nominal circuit (mismatch off)
+    """One mismatch sample of the inaccuracy row (the specification, inaccuracy_c; the extracted
+    core): the corner's nominal circuit (mismatch off)
     and the sample, each one session over 0, 10, 35, 60 and 70 C at 1.8 V; the sample's runs take
     their steps and bounds from the nominal's periods. Prints inaccuracy_c (the signed trimmed
     error of largest magnitude at 0, 35, 70 C), inaccuracy_systematic_c (the same figure of the
