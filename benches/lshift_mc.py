@@ -3,8 +3,9 @@ signoff/lshift_mc.toml, run by `make lshift-mc`, outside CI).
 
 One mismatch sample of the analog top (switch, header, ring, level shifter; the core extracted,
 the shifter and switch from their schematics) at the corner's process and temperature, 1.8 V:
-from zero state with EN high, HOLD released at 20 us, then RUN_PERIODS ring periods. Every ring period (OUTP's rising edges at half of VREG) must hold
-exactly one rising edge of OSC (at half of VDD), from the fifth period after the release on.
+from zero state with EN high, HOLD released at 20 us, then RUN_PERIODS ring periods. Every ring
+period (OUTP's rising edges at half of VREG) must hold exactly one rising edge of OSC (at half of
+VDD), from the fifth period after the release on.
 Prints edge_errors (ring periods without exactly one OSC edge), ring_periods, and the
 frequencies of OSC and of the ring over the same edges. The waveform file is kept only for a
 sample with an edge error. signoff runs this once per corner and
