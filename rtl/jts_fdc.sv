@@ -2,13 +2,19 @@
 // After EN rises it releases the ring (HOLD) on the 4th reference edge and takes a rising START
 // once 33 reference periods have passed; a conversion then counts the prescaled oscillator
 // (OSC / P) and the 32.768 kHz reference together, and the reference cycles K in the first M
-// prescaled cycles index a constant table that names the slower counter and its stop count.
-// The measured window starts and ends on edges of the slower clock, so N_OSC and N_REF are each
-// exact to one count of the faster counter: f = P N_OSC / N_REF x 32768 Hz.
+// prescaled cycles index a constant table ({TRIM_P, g, h, b}, rtl/jts_fdc_lut.svh) that names the
+// slower counter and its stop count. The measured window starts and ends on edges of the slower
+// clock, so N_OSC and N_REF are each exact to one count of the faster counter:
+// f = P N_OSC / N_REF x 32768 Hz.
+// Two watchdogs run from the take of START: no oscillator edge for 64 reference cycles (seen on
+// the raw OSC, so that a slow die at P = 8 does not trip it while the prescaled domain is
+// released), or no reference edge for 256 prescaled oscillator cycles (counted on the raw OSC as
+// 256 P edges); either ends the conversion with ERR. A missing reference raises ERR and drops
+// BUSY from the oscillator side, since the reference domain cannot move: ERR then stays high
+// while the reference is missing, and a START raised meanwhile stays pending.
 // Behaviour in full: the architecture, sections "Macro pins (jts_top)" and "Converter", and the
-// design review's R5 and R6. Not built yet: the two watchdogs (a dead oscillator now gives ERR
-// only when the reference counter saturates, 2.0 s after START; a dead reference leaves BUSY high
-// until EN or RST_N falls).
+// design review's R5, R6, F4 and G2. Nothing runs without the reference before the take: a START
+// raised while CLK_REF is missing is never taken (firmware's own time-out).
 `timescale 1ns / 1ps
 
 module jts_fdc (
@@ -32,6 +38,8 @@ module jts_fdc (
   localparam logic [15:0] CNT_MAX   = 16'hFFFF;
   localparam int          HOLD_EDGE = 4;   // HOLD rises on this clk_ref edge after EN
   localparam int          TAKE_EDGE = 34;  // START taken from this edge on (>= 33 periods)
+  localparam int          OWD_REF   = 64;  // oscillator watchdog: reference cycles with no OSC edge
+  localparam int          RWD_P     = 256; // reference watchdog: prescaled cycles with no reference edge
 
   function automatic logic [15:0] gray(input logic [15:0] b);
     return b ^ (b >> 1);
@@ -81,40 +89,49 @@ module jts_fdc (
     else            req_q <= 1'b1;
 
   // ---------------------------------------------------------------------------------------
-  // Oscillator domain signals seen from the reference side (declared here, driven below).
+  // Signals of the other domains seen from the reference side (declared here, driven below).
   // ---------------------------------------------------------------------------------------
   logic        osc_clr_q;                 // ref flop: 1 clears the oscillator domain
+  logic        aclr_q;                    // ref flop: 1 clears the OSC edge flag alive_q
+  logic        wclr_q;                    // ref flop: 1 clears the reference watchdog's domain
   logic [1:0]  trim_p_q;
   logic [3:0]  trim_m_q;
   logic [15:0] cnt_r, cnt_r_g;            // reference counter, binary and Gray
-  logic        started_o, refreq_o, odone_o, oerr_o;
+  logic [3:0]  tick_q, tick_g, tick_nx;   // free-running reference tick count, binary and Gray
+  logic        started_o, refreq_o, asap_o, odone_o, oerr_o;
+  logic        oend_q;                    // ref flop: 1 moves the window to oscillator edges
+  logic        alive_q, ref_dead_q;
   logic [15:0] cnt_o_g;
   logic [JTS_LUT_STOP_W-1:0] stop_q;
   logic [15:0] cnt_o, n_ref_o;            // cnt_o is N_OSC once the oscillator side ends
 
   // ---------------------------------------------------------------------------------------
-  // Reference domain (clk_ref): wake sequencer, handshake, reference counter, outputs
+  // Reference domain (clk_ref): wake sequencer, handshake, reference counter, oscillator
+  // watchdog, outputs
   // ---------------------------------------------------------------------------------------
   typedef enum logic [1:0] {R_IDLE, R_ARM, R_RUN} rstate_t;
   rstate_t     rstate;
   logic [5:0]  wake_cnt;                  // clk_ref edges since EN rose (saturates at 63)
   logic        hold_q, busy_q, done_q, err_q;
-  logic [1:0]  started_s, refreq_s, odone_s, oerr_s;
+  logic [1:0]  started_s, refreq_s, odone_s, oerr_s, alive_s, rdead_s;
   logic [15:0] fo_s1, fo_s2;
   logic [15:0] fo_bin;
   logic        r_started;
   logic [15:0] r0, fo0;
   logic [15:0] n_osc_q, n_ref_q;
   logic [15:0] cnt_r_nx, r_len;
-  logic        flags_clear, take, new_req;
+  logic [6:0]  owd_q;                     // reference cycles since the last OSC edge was seen
+  logic        flags_clear, take, new_req, osc_dead;
 
   assign fo_bin      = ungray(fo_s2);
   assign cnt_r_nx    = sat_inc(cnt_r);
   assign r_len       = cnt_r_nx - r0;
-  assign flags_clear = ~(started_s[1] | refreq_s[1] | odone_s[1] | oerr_s[1]);
+  assign flags_clear = ~(started_s[1] | refreq_s[1] | odone_s[1] | oerr_s[1] | rdead_s[1]);
   assign new_req     = req_s[1] & ~req_clr_q;
   assign take        = (rstate == R_IDLE) && (wake_cnt >= 6'(TAKE_EDGE - 1)) && new_req
                        && flags_clear;
+  assign osc_dead    = (owd_q == 7'(OWD_REF - 1)) && !alive_s[1];
+  assign tick_nx     = tick_q + 4'd1;
 
   always_ff @(posedge clk_ref or negedge rrst_n)
     if (!rrst_n) begin
@@ -123,6 +140,8 @@ module jts_fdc (
       refreq_s  <= '0;
       odone_s   <= '0;
       oerr_s    <= '0;
+      alive_s   <= '0;
+      rdead_s   <= '0;
       fo_s1     <= '0;
       fo_s2     <= '0;
     end else begin
@@ -133,6 +152,8 @@ module jts_fdc (
       refreq_s  <= {refreq_s[0], refreq_o};
       odone_s   <= {odone_s[0], odone_o};
       oerr_s    <= {oerr_s[0], oerr_o};
+      alive_s   <= {alive_s[0], alive_q};      // crossing osc -> ref: OSC edge flag, two flops
+      rdead_s   <= {rdead_s[0], ref_dead_q};   // crossing osc -> ref: watchdog flag, two flops
       fo_s1     <= cnt_o_g;                // crossing osc -> ref: Gray count, two flops
       fo_s2     <= fo_s1;
     end
@@ -146,11 +167,17 @@ module jts_fdc (
       done_q    <= 1'b0;
       err_q     <= 1'b0;
       osc_clr_q <= 1'b1;
+      aclr_q    <= 1'b1;
+      wclr_q    <= 1'b1;
+      oend_q    <= 1'b0;
       req_clr_q <= 1'b0;
       trim_p_q  <= '0;
       trim_m_q  <= '0;
       cnt_r     <= '0;
       cnt_r_g   <= '0;
+      tick_q    <= '0;
+      tick_g    <= '0;
+      owd_q     <= '0;
       r_started <= 1'b0;
       r0        <= '0;
       fo0       <= '0;
@@ -160,13 +187,19 @@ module jts_fdc (
       if (wake_cnt != 6'h3F) wake_cnt <= wake_cnt + 6'd1;
       if (wake_cnt + 6'd1 >= 6'(HOLD_EDGE)) hold_q <= 1'b1;
       if (req_clr_q && !req_s[1]) req_clr_q <= 1'b0;
+      tick_q <= tick_nx;                   // seen by the reference watchdog (Gray, tick_g)
+      tick_g <= tick_nx ^ (tick_nx >> 1);
 
       case (rstate)
         R_IDLE: begin
           osc_clr_q <= 1'b1;
+          aclr_q    <= 1'b1;
+          wclr_q    <= 1'b1;
+          oend_q    <= 1'b0;
           if (take) begin                  // the oscillator domain is held clear here
             trim_p_q  <= trim_p;             // crossing ref -> osc: quasi-static, settled one
-            trim_m_q  <= trim_m;             // reference cycle before osc_clr_q falls
+            trim_m_q  <= trim_m;             // reference cycle before osc_clr_q falls, and two
+                                             // OSC edges before the watchdog domain runs
             busy_q    <= 1'b1;
             done_q    <= 1'b0;
             err_q     <= 1'b0;
@@ -176,12 +209,16 @@ module jts_fdc (
             cnt_r     <= '0;
             cnt_r_g   <= '0;
             r_started <= 1'b0;
+            owd_q     <= '0;               // both watchdogs run from the take
+            wclr_q    <= 1'b0;
             rstate    <= R_ARM;
           end
         end
 
         R_ARM: begin                     // trims settled: release the oscillator domain
           osc_clr_q <= 1'b0;
+          aclr_q    <= alive_s[1];
+          owd_q     <= alive_s[1] ? 7'd0 : owd_q + 7'd1;
           cnt_r     <= cnt_r_nx;
           cnt_r_g   <= gray(cnt_r_nx);
           rstate    <= R_RUN;
@@ -190,6 +227,11 @@ module jts_fdc (
         R_RUN: begin
           cnt_r   <= cnt_r_nx;
           cnt_r_g <= gray(cnt_r_nx);
+          // Oscillator watchdog: alive_q is set by any OSC edge; once seen here it is cleared
+          // (aclr_q held until the synchroniser shows it low: four-phase), so a sighting comes
+          // at least every OSC period plus about four reference cycles on a running OSC.
+          aclr_q  <= alive_s[1];
+          owd_q   <= alive_s[1] ? 7'd0 : owd_q + 7'd1;
           if (!r_started && started_s[1]) begin
             r_started <= 1'b1;           // reference-side window opens on this edge
             r0        <= cnt_r_nx;
@@ -197,12 +239,16 @@ module jts_fdc (
           end
           if (new_req) begin             // a new START: abort, then take it from R_IDLE
             osc_clr_q <= 1'b1;
+            aclr_q    <= 1'b1;
+            wclr_q    <= 1'b1;
             busy_q    <= 1'b0;
             rstate    <= R_IDLE;
-          end else if (oerr_s[1] || cnt_r == CNT_MAX) begin
-            err_q     <= 1'b1;           // K < 2, index outside the LUT, saturated counter
-            busy_q    <= 1'b0;           // or (cnt_r saturated) no oscillator for 2 s
-            osc_clr_q <= 1'b1;
+          end else if (oerr_s[1] || rdead_s[1] || osc_dead || cnt_r == CNT_MAX) begin
+            err_q     <= 1'b1;           // K < 2, index outside the LUT, saturated counter,
+            busy_q    <= 1'b0;           // no OSC edge for 64 reference cycles, or (the
+            osc_clr_q <= 1'b1;           // reference back) the reference watchdog tripped
+            aclr_q    <= 1'b1;
+            wclr_q    <= 1'b1;
             rstate    <= R_IDLE;
           end else if (odone_s[1]) begin // window on oscillator edges: results from there
             n_osc_q   <= cnt_o;
@@ -210,18 +256,27 @@ module jts_fdc (
             done_q    <= 1'b1;
             busy_q    <= 1'b0;
             osc_clr_q <= 1'b1;
+            aclr_q    <= 1'b1;
+            wclr_q    <= 1'b1;
             rstate    <= R_IDLE;
-          end else if (refreq_s[1] && r_started && (r_len >= 16'(stop_q))) begin
-            if (fo_bin == CNT_MAX) begin // oscillator counter saturated: no result
-              err_q   <= 1'b1;
-            end else begin               // window on reference edges ends here
-              n_ref_q <= r_len;
-              n_osc_q <= fo_bin - fo0;
-              done_q  <= 1'b1;
+          end else if (refreq_s[1] && r_started && !oend_q && (asap_o || r_len >= 16'(stop_q)))
+          begin                          // window on reference edges: its end
+            if (fo_bin != CNT_MAX && fo_bin - fo0 < r_len) begin
+              oend_q    <= 1'b1;         // the oscillator counted fewer: it is the slower
+            end else begin               // clock, so the window ends on its next edge instead
+              if (fo_bin == CNT_MAX)     // oscillator counter saturated: no result
+                err_q   <= 1'b1;
+              else begin
+                n_ref_q <= r_len;
+                n_osc_q <= fo_bin - fo0;
+                done_q  <= 1'b1;
+              end
+              busy_q    <= 1'b0;
+              osc_clr_q <= 1'b1;
+              aclr_q    <= 1'b1;
+              wclr_q    <= 1'b1;
+              rstate    <= R_IDLE;
             end
-            busy_q    <= 1'b0;
-            osc_clr_q <= 1'b1;
-            rstate    <= R_IDLE;
           end
         end
 
@@ -229,12 +284,61 @@ module jts_fdc (
       endcase
     end
 
+  // A missing reference: the reference domain cannot move, so the watchdog's flag ends BUSY
+  // and raises ERR directly (and keeps ERR high while the reference is missing, a START raised
+  // meanwhile included); once the reference is back, the reference domain sees the flag, sets
+  // err_q (or takes a pending START) and clears the watchdog's domain.
   assign hold  = hold_q;
-  assign busy  = busy_q;
+  assign busy  = busy_q & ~ref_dead_q;
   assign done  = done_q & ~req_q;           // a rising START clears DONE and ERR at once
-  assign err   = err_q & ~req_q;
+  assign err   = (err_q & ~req_q) | ref_dead_q;
   assign n_osc = n_osc_q;
   assign n_ref = n_ref_q;
+
+  // ---------------------------------------------------------------------------------------
+  // Oscillator watchdog's edge flag, on the raw OSC: set by any rising OSC edge, cleared from
+  // the reference side. crossing ref -> osc: aclr_q clears it asynchronously; its release near
+  // an OSC edge may leave alive_q either way, which the two flops of alive_s resolve.
+  // ---------------------------------------------------------------------------------------
+  always_ff @(posedge osc or posedge aclr_q)
+    if (aclr_q) alive_q <= 1'b0;
+    else        alive_q <= 1'b1;
+
+  // ---------------------------------------------------------------------------------------
+  // Reference watchdog, on the raw OSC (it runs from the take, while the prescaled domain is
+  // still held clear, and needs no prescaler): the reference tick count in Gray code changes on
+  // every reference edge; 256 P OSC edges (256 prescaled cycles) without a change set
+  // ref_dead_q. The 4-bit tick count cannot alias while fewer than 16 reference edges fall
+  // between two OSC edges (OSC above 2.05 kHz; the oscillator watchdog ends slower ones).
+  // ---------------------------------------------------------------------------------------
+  logic [1:0]  wrst_q;
+  logic [3:0]  tk_s1, tk_s2, tk_s3;
+  logic [11:0] rwd_q;                     // OSC edges since the last reference tick was seen
+  logic [11:0] rwd_lim;
+
+  // crossing ref -> osc: wclr_q clears the domain asynchronously; release through two flops on OSC
+  always_ff @(posedge osc or posedge wclr_q)
+    if (wclr_q) wrst_q <= 2'b00;
+    else        wrst_q <= {wrst_q[0], 1'b1};
+
+  // trim_p_q is settled before wclr_q falls' release reaches wrst_q[1] (quasi-static)
+  assign rwd_lim = (12'(RWD_P) << trim_p_q) - 12'd1;
+
+  always_ff @(posedge osc or negedge wrst_q[1])
+    if (!wrst_q[1]) begin
+      tk_s1      <= '0;
+      tk_s2      <= '0;
+      tk_s3      <= '0;
+      rwd_q      <= '0;
+      ref_dead_q <= 1'b0;
+    end else begin
+      tk_s1 <= tick_g;                     // crossing ref -> osc: Gray tick count, two flops
+      tk_s2 <= tk_s1;
+      tk_s3 <= tk_s2;                      // the previous sample
+      if (tk_s2 != tk_s3)        rwd_q      <= '0;
+      else if (rwd_q != rwd_lim) rwd_q      <= rwd_q + 12'd1;
+      else                       ref_dead_q <= 1'b1;
+    end
 
   // ---------------------------------------------------------------------------------------
   // Prescaler on osc, cleared with the oscillator domain.
@@ -269,11 +373,13 @@ module jts_fdc (
   logic [15:0] cnt_o_nx, fr0, k, m_len;
   logic [3:0]  k_p;
   logic        k_b;
-  logic signed [5:0] k_e;
-  logic [5:0]  lg_mp;
+  logic signed [6:0] k_g;
   logic [JTS_LUT_W-1:0] lut;
   logic        lut_valid, lut_on_ref;
   logic [JTS_LUT_STOP_W-1:0] lut_stop;
+  logic [1:0]  oend_s;
+  logic [15:0] nref_nx;
+  logic        o_end;
 
   always_ff @(posedge clk_p or posedge osc_clr_q)
     if (osc_clr_q) orst_q <= 2'b00;
@@ -294,28 +400,44 @@ module jts_fdc (
   // M = {2, 3}[h] << (2 + TRIM_M[3:1]): 8 .. 1536
   assign m_len    = (trim_m_q[0] ? 16'd3 : 16'd2) << (4'd2 + {1'b0, trim_m_q[3:1]});
 
-  // floor(log2(M P)) = 3 + TRIM_M[3:1] + TRIM_P: 3 .. 13
-  assign lg_mp    = 6'd3 + {3'b000, trim_m_q[3:1]} + {4'b0000, trim_p_q};
-
-  // K's leading one p (0 when K < 2), the bit below it, and e = p - floor(log2(M P)).
+  // K's leading one p (0 when K < 2), the bit below it, and g = p - 3 - TRIM_M[3:1]: the LUT's
+  // index with TRIM_P and h = TRIM_M[0] (design review F4).
   always_comb begin
     k_p = 4'd0;
     for (int i = 1; i < 16; i++)
       if (k[i]) k_p = 4'(i);
     k_b = (k_p != 4'd0) ? k[k_p - 4'd1] : 1'b0;
-    k_e = $signed({2'b00, k_p}) - $signed(lg_mp);
   end
 
-  assign lut        = jts_fdc_lut(trim_p_q, k_e, trim_m_q[0], k_b);
+  assign k_g = $signed({3'b000, k_p}) - $signed({4'b0000, trim_m_q[3:1]}) - 7'sd3;
+
+  assign lut        = jts_fdc_lut(trim_p_q, k_g, trim_m_q[0], k_b);
   assign lut_valid  = lut[JTS_LUT_W-1] && (k_p != 4'd0);
   assign lut_on_ref = lut[JTS_LUT_W-2];
   assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
+
+  // crossing ref -> osc: oend_q through two flops on clk_p
+  always_ff @(posedge clk_p or negedge orst_n)
+    if (!orst_n) oend_s <= 2'b00;
+    else         oend_s <= {oend_s[0], oend_q};
+
+  // The window on oscillator edges ends on this edge: at the estimation's last edge if the entry
+  // names the oscillator and its stop count is already reached, else when cnt_o reaches it, or
+  // (O_RUNR) on the first edge after the reference side handed the window over.
+  assign o_end = (ostate == O_EST)  ? ((cnt_o_nx == m_len) && lut_valid && !lut_on_ref
+                                        && (cnt_o_nx >= 16'(lut_stop)))
+               : (ostate == O_RUNO) ? (cnt_o_nx >= 16'(stop_q))
+               : (ostate == O_RUNR) ? oend_s[1]
+               : 1'b0;
+
+  assign nref_nx = fr_bin - fr0;          // reference cycles in the oscillator-side window
 
   always_ff @(posedge clk_p or negedge orst_n)
     if (!orst_n) begin
       ostate    <= O_OPEN;
       started_o <= 1'b0;
       refreq_o  <= 1'b0;
+      asap_o    <= 1'b0;
       odone_o   <= 1'b0;
       oerr_o    <= 1'b0;
       cnt_o     <= '0;
@@ -324,54 +446,55 @@ module jts_fdc (
       stop_q    <= '0;
       n_ref_o   <= '0;
     end else begin
-      case (ostate)
-        O_OPEN: begin                    // oscillator-side windows open on this edge
-          started_o <= 1'b1;
-          fr0       <= fr_bin;
-          ostate    <= O_EST;
-        end
+      if (ostate == O_EST || ostate == O_RUNO || ostate == O_RUNR) begin
+        cnt_o   <= cnt_o_nx;             // N_OSC: frozen in O_END
+        cnt_o_g <= gray(cnt_o_nx);
+      end
+      if (ostate == O_EST && cnt_o_nx == m_len)
+        stop_q <= lut_stop;              // K = k on this edge: the LUT decides
 
-        O_EST: begin                     // estimation window: the first M prescaled cycles
-          cnt_o   <= cnt_o_nx;
-          cnt_o_g <= gray(cnt_o_nx);
-          if (cnt_o_nx == m_len) begin   // K = k on this edge: the LUT decides
-            stop_q <= lut_stop;
-            if (!lut_valid) begin
+      if (o_end) begin
+        if (fr_bin == CNT_MAX) begin     // reference counter saturated: no result
+          oerr_o   <= 1'b1;
+          ostate   <= O_END;
+        end else if (nref_nx >= cnt_o_nx || ostate == O_RUNR) begin
+          n_ref_o  <= nref_nx;           // the window on oscillator edges ends here
+          odone_o  <= 1'b1;
+          ostate   <= O_END;
+        end else begin                   // the reference counted fewer: it is the slower
+          refreq_o <= 1'b1;              // clock, so the window ends on its next edge instead
+          asap_o   <= 1'b1;              // (asap_o is settled before refreq_s is seen)
+          ostate   <= O_RUNR;
+        end
+      end else
+        case (ostate)
+          O_OPEN: begin                  // oscillator-side windows open on this edge
+            started_o <= 1'b1;
+            fr0       <= fr_bin;
+            ostate    <= O_EST;
+          end
+
+          O_EST:                         // estimation window: the first M prescaled cycles
+            if (cnt_o_nx == m_len) begin
+              if (!lut_valid) begin
+                oerr_o   <= 1'b1;
+                ostate   <= O_END;
+              end else if (lut_on_ref) begin
+                refreq_o <= 1'b1;        // stop_q is settled before refreq_s is seen
+                ostate   <= O_RUNR;
+              end else begin
+                ostate   <= O_RUNO;      // window on oscillator edges
+              end
+            end
+
+          O_RUNR:                        // window on reference edges: keep counting
+            if (cnt_o_nx == CNT_MAX) begin
               oerr_o <= 1'b1;
               ostate <= O_END;
-            end else if (lut_on_ref) begin
-              refreq_o <= 1'b1;          // stop_q is settled before refreq_s is seen
-              ostate   <= O_RUNR;
-            end else begin
-              ostate   <= O_RUNO;
             end
-          end
-        end
 
-        O_RUNO: begin                    // window on oscillator edges
-          cnt_o   <= cnt_o_nx;
-          cnt_o_g <= gray(cnt_o_nx);
-          if (cnt_o_nx >= 16'(stop_q)) begin
-            if (fr_bin == CNT_MAX) oerr_o <= 1'b1;
-            else begin
-              n_ref_o <= fr_bin - fr0;   // N_OSC is cnt_o, frozen from here on
-              odone_o <= 1'b1;
-            end
-            ostate <= O_END;
-          end
-        end
-
-        O_RUNR: begin                    // window on reference edges: keep counting
-          cnt_o   <= cnt_o_nx;
-          cnt_o_g <= gray(cnt_o_nx);
-          if (cnt_o_nx == CNT_MAX) begin
-            oerr_o <= 1'b1;
-            ostate <= O_END;
-          end
-        end
-
-        default: ;                       // O_END: cnt_o and n_ref_o hold until cleared
-      endcase
+          default: ;                     // O_RUNO: counting; O_END: cnt_o and n_ref_o hold
+        endcase
     end
 
 endmodule

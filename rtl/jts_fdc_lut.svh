@@ -6,25 +6,26 @@
 //
 // Included inside module jts_fdc (rtl/jts_fdc.sv).
 //
-// Index. K = reference cycles counted in the estimation window of M prescaled oscillator
-// cycles, K >= 2. p = position of K's leading one, b = K[p-1] (the two most significant valid
-// bits), h = TRIM_M[0] (M's half step), tp = TRIM_P, and
-//   e = p - L,  L = 3 + TRIM_M[3:1] + TRIM_P = floor(log2(M P)).
+// Index (the converter computes it; the function's signature is the generator's too).
+// K = reference cycles counted in the estimation window of M prescaled oscillator cycles,
+// K >= 2. p = position of K's leading one, b = K[p-1] (the two most significant valid bits),
+// h = TRIM_M[0] (M's half step), tp = TRIM_P (the die's process class: design review F4), and
+//   g = p - 3 - TRIM_M[3:1]   (signed),
+// so that a bin (g, h, b) holds one band of r = f_osc / (P f_ref) whatever TRIM_M[3:1] is.
 // Entry. {valid, slow_is_ref, stop[9:0]}: which counter's edges define the measured window (the
 // slower one) and the count it must reach for the window to end; valid = 0 gives ERR.
 //
 // Rule of this hand table. With r = f_osc / (P f_ref) (prescaled oscillator over reference):
 //   r = M / K_true and K_true lies in (K - 1, K + 1), so a bin (p, b) holds
 //   r in ( M / (K_hi + 1), M / (K_lo - 1) ),  K_lo = 2^p + b 2^(p-1),  K_hi = K_lo + 2^(p-1) - 1.
-//   The bin depends on M only through g = p - 3 - TRIM_M[3:1] = e + TRIM_P and h; where the
-//   count quantisation of K depends on M as well, r_lo and r_hi are the extremes over every
-//   TRIM_M[3:1] that reaches the same (g, h, b).
+//   The bin depends on M only through g and h; where the count quantisation of K depends on M
+//   as well, r_lo and r_hi are the extremes over every TRIM_M[3:1] that reaches the same (g, h, b).
 //   Target N_fast = 300 counts of the counter that is not the window's (0.1 C at S = 3.3 %/C),
 //   always met at the bin's conservative edge:
 //     r_hi < 1 : window on oscillator edges, stop = ceil(300 r_hi)   (N_REF >= 300)
 //     else     : window on reference edges,  stop = ceil(300 / r_lo)  (N_OSC >= 300)
-//   One target for every process class: TRIM_P enters only through g. The generator gives each
-//   TRIM_P its own rows.
+//   One target for every process class: this hand table gives every TRIM_P the same rows (tp is
+//   not read). The generator gives each TRIM_P its own rows.
 //   Rows g = -7 .. 6 are valid (prescaled oscillator about 0.26 kHz to 12.6 MHz); outside them
 //   the frequency is far outside any trim's range (dead or runaway oscillator): ERR.
 // Worst measured-window length of this table over every bin a frequency can fall in (the
@@ -60,10 +61,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_lut_pick(
 endfunction
 
 function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
-    input logic [1:0] tp, input logic signed [5:0] e, input logic h, input logic b);
-  logic signed [6:0]        g;
+    input logic [1:0] tp, input logic signed [6:0] g, input logic h, input logic b);
   logic [JTS_LUT_W-1:0]     r;
-  g = 7'(e) + $signed({5'b0, tp});
   r = '0;                                       // invalid: ERR
   case (g)
     //                          h=0 b=0      h=0 b=1      h=1 b=0      h=1 b=1      r = f_p / f_ref
