@@ -89,7 +89,17 @@ test: py-test-deps $(FDC_VVP) $(CORE_GDS)
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
+# The real-number model's fit: bench modelfit (the transistors at 5, 20, 35, 50 and 65 C and at 1.6,
+# 1.8, 2.0 V at 35 C) at each corner, then model/fit.py writes model/jts_osc_coeffs.svh (committed,
+# generated). Bench model (in `make test`) checks the model against the transistors at 0, 27, 70 C.
+MODEL_OUT := build/model
+model: py-deps $(CORE_GDS)
+	rm -rf $(MODEL_OUT)
+	signoff sim $(CONFIG) modelfit --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)
+	$(PYTHON) model/fit.py $(MODEL_OUT)
+	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
+
 # Commands of the specification not built yet: each stands in signoff/pending.
-model fdc datasheet:
+fdc datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2

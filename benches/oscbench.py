@@ -1,6 +1,7 @@
 """oscbench: the command benches that run the oscillator, with their one deck writer and run logic.
 
     python3 benches/oscbench.py BENCH    BENCH: freq linesens psrr mode active wakeup header mc
+                                                modelfit model
 
 signoff runs it once for each corner (and each mismatch sample, for mc), from the project's root,
 with $SIGNOFF_HEADER (models, options, temperature, seed), $SIGNOFF_NETLIST (the cells),
@@ -60,7 +61,7 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from jts import trim  # noqa: E402
+from jts import oscmodel, trim  # noqa: E402
 from jts.cli import emit, signoff_env, report_ring_mode  # noqa: E402
 from jts.edges import rising_edges, transitions  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
@@ -661,8 +662,64 @@ def bench_mc(d):
         emit(f"freq_sample_{t:g}c_hz", fs)
 
 
+# --- the real-number model (model/jts_osc_model.sv): its fit points and its check points
+FIT_TEMPS = (5.0, 20.0, 35.0, 50.0, 65.0)  # the architecture, Budgets, model agreement
+FIT_VDD_TEMP = 35.0                        # d: f at 1.6, 1.8 and 2.0 V at this temperature
+CHECK_TEMPS = (0.0, 27.0, 70.0)            # the specification, freq_error_pct
+S_STEP_C = 2.5                             # S from f at T - 2.5 and T + 2.5 C (the specification)
+MODEL_PERIODS = 16                         # the model's OSC: whole periods measured a point
+
+
+def bench_modelfit(d):
+    """The model's fit points at the corner (make model; never a CI row): f at 5, 20, 35, 50 and
+    65 C at the corner's supply, and f at 1.6, 1.8 and 2.0 V at 35 C (three segments of one
+    transient). model/fit.py reads these lines from the run's command.log."""
+    vdd = env_float("SIGNOFF_VDD")
+    s = Session("modelfit", d)
+    runs = [held(f"fit_{t:g}c", t, vdd) for t in FIT_TEMPS]
+    runs.append(Run("fit_vdd", FIT_VDD_TEMP, [Segment(v) for v in SUPPLIES]))
+    rec = {r.run.name: r for r in s.run(runs)}
+    emit("fit_vdd_v", vdd)
+    for t in FIT_TEMPS:
+        emit(f"freq_{t:g}c_hz", rec[f"fit_{t:g}c"].freq().freq_hz)
+    for k, v in enumerate(SUPPLIES):
+        emit(f"freq_{FIT_VDD_TEMP:g}c_v{round(10 * v)}_hz", rec["fit_vdd"].freq(k).freq_hz)
+
+
+def bench_model(d):
+    """Model agreement (the specification, freq_error_pct; the design review, R10 and G4): at the
+    corner's process and supply, the transistors' f at 0, 27 and 70 C and at 2.5 C either side of
+    each (one session), against the real-number model's OSC run in Icarus at the same points
+    (jts/oscmodel.py, MODEL_PERIODS whole periods a point); prints freq_error_pct = 100 max |f_model / f_tr - 1| and
+    s_error_pct = 100 max |S_model / S_tr - 1|, S from the same 5 C differences in both views."""
+    vdd = env_float("SIGNOFF_VDD")
+    corner = oscmodel.corner_index(signoff_env("SIGNOFF_CORNER"))
+    temps = sorted({t + k * S_STEP_C for t in CHECK_TEMPS for k in (-1, 0, 1)})
+    s = Session("model", d)
+    recs = s.run([held(f"chk_{t:g}c", t, vdd) for t in temps])
+    f_tr = {t: r.freq().freq_hz for t, r in zip(temps, recs)}
+    got = oscmodel.model_freqs(os.path.join(d, "model"), [(corner, t, vdd) for t in temps], MODEL_PERIODS)
+    f_md = {t: f_run for t, (_, f_run) in zip(temps, got)}
+    ferr, serr = [], []
+    for t in CHECK_TEMPS:
+        lo, hi = t - S_STEP_C, t + S_STEP_C
+        s_tr = sensitivity(f_tr[lo], f_tr[hi], 2 * S_STEP_C)
+        s_md = sensitivity(f_md[lo], f_md[hi], 2 * S_STEP_C)
+        ferr.append(100 * (f_md[t] / f_tr[t] - 1))
+        serr.append(100 * (s_md / s_tr - 1))
+        emit(f"freq_tr_{t:g}c_hz", f_tr[t])
+        emit(f"freq_model_{t:g}c_hz", f_md[t])
+        emit(f"freq_error_{t:g}c_pct", ferr[-1])
+        emit(f"sens_tr_{t:g}c_pct_per_c", 100 * s_tr)
+        emit(f"sens_model_{t:g}c_pct_per_c", 100 * s_md)
+        emit(f"s_error_{t:g}c_pct", serr[-1])
+    emit("freq_error_pct", max(abs(e) for e in ferr))
+    emit("s_error_pct", max(abs(e) for e in serr))
+
+
 BENCHES = {"freq": bench_freq, "linesens": bench_linesens, "psrr": bench_psrr, "mode": bench_mode,
-           "active": bench_active, "wakeup": bench_wakeup, "header": bench_header, "mc": bench_mc}
+           "active": bench_active, "wakeup": bench_wakeup, "header": bench_header, "mc": bench_mc,
+           "modelfit": bench_modelfit, "model": bench_model}
 
 
 def main(argv):
