@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim fdc-bench datasheet test
 
 # The Python packages that the benches, the measurement package and its tests import (numpy; pytest
 # for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
@@ -31,6 +31,12 @@ $(FDC_VVP): rtl/jts_fdc.sv rtl/jts_fdc_lut.svh
 	iverilog -g2012 -I rtl -o $@ rtl/jts_fdc.sv
 
 fdc-sim: $(FDC_VVP)
+
+# The converter's self-checking bench and reset test in Icarus around the real-number model (bench
+# fdc, benches/fdc.py: tb/jts_fdc_tb.sv with the product table and with the hand-over test table,
+# tb/jts_fdc_reset_tb.sv), judged by the rows fdc_bench, fdc_reset and the project's fdc rows.
+fdc-bench: py-deps
+	signoff sim $(CONFIG) fdc
 
 # The drawn core: layout/jts_core.py writes its GDS (never committed); every configuration that
 # simulates jts_core reads it, since jts_core has a layout key (its extracted netlist is simulated).

@@ -1,20 +1,31 @@
 // jts_fdc: the uniform-resolution frequency-to-digital converter of jalthermosc (sky130_fd_sc_hd).
 // After EN rises it releases the ring (HOLD) on the 4th reference edge and takes a rising START
-// once 33 reference periods have passed; a conversion then counts the prescaled oscillator
-// (OSC / P) and the 32.768 kHz reference together, and the reference cycles K in the first M
-// prescaled cycles index a constant table ({TRIM_P, g, h, b}, rtl/jts_fdc_lut.svh) that names the
-// slower counter and its stop count. The measured window starts and ends on edges of the slower
-// clock, so N_OSC and N_REF are each exact to one count of the faster counter:
-// f = P N_OSC / N_REF x 32768 Hz.
-// Two watchdogs run from the take of START: no oscillator edge for 64 reference cycles (seen on
-// the raw OSC, so that a slow die at P = 8 does not trip it while the prescaled domain is
-// released), or no reference edge for 256 prescaled oscillator cycles (counted on the raw OSC as
-// 256 P edges); either ends the conversion with ERR. A missing reference raises ERR and drops
-// BUSY from the oscillator side, since the reference domain cannot move: ERR then stays high
-// while the reference is missing, and a START raised meanwhile stays pending.
+// once 33 reference periods have passed; a START raised during the wake, or while EN is low,
+// stays pending, and a rising START clears DONE and ERR at once. At the take it latches the trim
+// words with the oscillator domain held clear, and releases that domain one reference cycle later.
+// A conversion counts the prescaled oscillator (OSC / P) and the 32.768 kHz reference together.
+// The reference cycles K in the first M prescaled cycles give the index {TRIM_P, g, h, b} of a
+// constant table (rtl/jts_fdc_lut.svh; g = p - 3 - TRIM_M[3:1] with p K's leading one, b the bit
+// below it, h = TRIM_M[0]), whose entry names the slower counter and its stop count. Each side
+// captures the other's count on its own first edge, so the measured window can start on either
+// clock's edge; it ends on an edge of the named counter's clock once that counter reaches the stop
+// count (at once if it already has). If by then the named counter has counted more cycles than the
+// other, the other clock is the slower one (the estimate cannot tell when K is about M), and the
+// window ends on that clock's next edge instead. The window's edges are thus those of the clock
+// with the smaller count, and N_OSC and N_REF are each exact to one count of the faster counter:
+// f = P N_OSC / N_REF x 32768 Hz. Counters saturate; K < 2 or an invalid entry gives ERR.
+// Two watchdogs run from the take: no oscillator edge for 64 reference cycles (seen on the raw
+// OSC, so that a slow die at P = 8 does not trip it while the prescaled domain is being released),
+// or no reference edge for 256 prescaled oscillator cycles (counted on the raw OSC as 256 P
+// edges); either ends the conversion with ERR. A missing reference raises ERR and drops BUSY from
+// the oscillator side, since the reference domain cannot move; ERR stays high while the reference
+// is missing, and a START raised then is taken once it is back. A START raised in the two to
+// three reference cycles after a take is not recorded (nor, if the reference stopped within them,
+// until it is back). Nothing is taken without the reference: a START waits for it.
+// EN low or RST_N low clears the converter at once (asynchronously); a START raised during a
+// conversion aborts it, and is then taken as a new one.
 // Behaviour in full: the architecture, sections "Macro pins (jts_top)" and "Converter", and the
-// design review's R5, R6, F4 and G2. Nothing runs without the reference before the take: a START
-// raised while CLK_REF is missing is never taken (firmware's own time-out).
+// design review's R5, R6, F4 and G2.
 `timescale 1ns / 1ps
 
 module jts_fdc (
@@ -147,8 +158,9 @@ module jts_fdc (
     end else begin
       req_s     <= {req_s[0], req_q};
       started_s <= {started_s[0], started_o};  // crossing osc -> ref: flags, two flops each;
-                                               // stop_q, cnt_o, n_ref_o are held stable before
-                                               // their flag rises, until the domain is cleared
+                                               // stop_q, asap_o, cnt_o, n_ref_o are held stable
+                                               // before their flag rises, until the domain is
+                                               // cleared
       refreq_s  <= {refreq_s[0], refreq_o};
       odone_s   <= {odone_s[0], odone_o};
       oerr_s    <= {oerr_s[0], oerr_o};
@@ -287,7 +299,9 @@ module jts_fdc (
   // A missing reference: the reference domain cannot move, so the watchdog's flag ends BUSY
   // and raises ERR directly (and keeps ERR high while the reference is missing, a START raised
   // meanwhile included); once the reference is back, the reference domain sees the flag, sets
-  // err_q (or takes a pending START) and clears the watchdog's domain.
+  // err_q (or aborts for a pending START and takes it) and clears the watchdog's domain.
+  // crossing osc -> pins: ref_dead_q reaches BUSY and ERR directly (it rises only during a
+  // conversion, and falls when the reference domain ends it or EN or RST_N falls).
   assign hold  = hold_q;
   assign busy  = busy_q & ~ref_dead_q;
   assign done  = done_q & ~req_q;           // a rising START clears DONE and ERR at once
