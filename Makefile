@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model lut resolution fdc fdc-sim datasheet test
 
 # The Python packages that the benches, the measurement package and its tests import (numpy; pytest
 # for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
@@ -97,7 +97,19 @@ model: py-deps $(CORE_GDS)
 	rm -rf $(MODEL_OUT)
 	signoff sim $(CONFIG) modelfit --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)
 	$(PYTHON) model/fit.py $(MODEL_OUT)
+	rm -rf $(MODEL_OUT)-check
 	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
+	$(MAKE) lut
+
+# The converter's look-up table and trim rule from the model (rtl/gen_lut.py): writes
+# rtl/jts_fdc_lut.svh and rtl/jts_fdc_trim.json (committed, generated) and build/lut/report.md.
+lut: py-deps
+	$(PYTHON) rtl/gen_lut.py --out-dir build/lut
+
+# Bench resolution at every corner (the converter's RTL around the model), as make test runs it.
+resolution: py-deps
+	rm -rf build/resolution
+	signoff sim $(CONFIG) resolution --corner ss_cold,tt,ff_hot -j 3 --out build/resolution
 
 # Commands of the specification not built yet: each stands in signoff/pending.
 fdc datasheet:
