@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model lut resolution fdc fdc-sim datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model model-fit lut resolution fdc fdc-sim datasheet test
 
 # The Python packages that the benches, the measurement package and its tests import (numpy; pytest
 # for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
@@ -93,13 +93,16 @@ test: py-test-deps $(FDC_VVP) $(CORE_GDS)
 # 1.8, 2.0 V at 35 C) at each corner, then model/fit.py writes model/jts_osc_coeffs.svh (committed,
 # generated). Bench model (in `make test`) checks the model against the transistors at 0, 27, 70 C.
 MODEL_OUT := build/model
-model: py-deps $(CORE_GDS)
-	rm -rf $(MODEL_OUT)
-	signoff sim $(CONFIG) modelfit --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)
-	$(PYTHON) model/fit.py $(MODEL_OUT)
+model: model-fit
 	rm -rf $(MODEL_OUT)-check
 	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
 	$(MAKE) lut
+
+# The fit alone (make model's first half; the planted fault header_source_narrow's build).
+model-fit: py-deps $(CORE_GDS)
+	rm -rf $(MODEL_OUT)
+	signoff sim $(CONFIG) modelfit --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)
+	$(PYTHON) model/fit.py $(MODEL_OUT)
 
 # The converter's look-up table and trim rule from the model (rtl/gen_lut.py): writes
 # rtl/jts_fdc_lut.svh and rtl/jts_fdc_trim.json (committed, generated) and build/lut/report.md.
