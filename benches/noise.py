@@ -387,11 +387,11 @@ def bench(d):
     view = "extracted core" if "extracted" in netlist.lower() else "schematic"
     print(f"noise: view of jts_core: {view}", file=sys.stderr)
 
-    freq, sens, vreg, i_tran = operating_point(d, vdd, temp)
     cells = os.path.join(d, "noise_cells.spice")
     with open(cells, "w") as fh:
         fh.write("* $SIGNOFF_NETLIST with cell 3's inputs as ports of jts_core (benches/noise.py)\n"
                  + exposed_core(netlist))
+    freq, sens, vreg, i_tran = operating_point(d, vdd, temp)
     deck = os.path.join(d, "noise_psd.sp")
     with open(deck, "w") as fh:
         fh.write(noise_deck(signoff_env("SIGNOFF_HEADER"), cells, vdd, vreg, freq))
