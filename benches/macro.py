@@ -28,64 +28,56 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
+from jts import lut, oscmodel  # noqa: E402
 from jts.cli import emit, signoff_env  # noqa: E402
 from jts.edges import falling_edges, rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 from jts.freq import frequency, window_mean  # noqa: E402
 from jts.io import read_wrdata  # noqa: E402
 from ngrun import run_ngspice  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 F_REF_HZ = 32768.0
 T_REF_S = 1.0 / F_REF_HZ
 
 # ------------------------------------------------------------------------------------------------
-# Trim words. The trim rule belongs to the model (the architecture, section "Macro pins": a rule
-# that the model owns picks the die's trim words from its two calibration readings at 10 and 60 C),
-# which is not built yet. Until it is, this interim rule picks them from the same two readings:
-#   P: the largest of 1, 2, 4, 8 that keeps the prescaled oscillator at 10 C at or above the
-#      reference. From 10 C up the oscillator counter is then the faster one, so a conversion
-#      takes about N_fast P / f, under N_fast / f_ref; more prescaling would move the die's
-#      range across f_ref, where the first hand table's bins are slowest (12-14 ms), while any
-#      prescaling lowers the rate at which the oscillator domain runs.
-#   M: the least M of the trim's set ({1, 1.5} x 2^(3..10)) that gives K >= 7 reference cycles in
-#      the estimation window at 70 C (two valid bits; the architecture, "Frequency plan"), with
-#      f(70) extrapolated from the readings as ln f linear in T: f60 (f60 / f10)^(1/5).
-# The readings are those of each process's nominal die at 1.8 V: OSC of the analog top (switch,
-# extracted core, level shifter) with its load (jts_osc_load), gear, a maximum step of a
-# hundredth of a period, 40 periods after 0.3 ms; scratch runs (ngspice, the kit's combined
-# models) of the blocks and the drawn core as they stand on this branch. The rule gives ss P = 1,
-# M = 64; tt P = 1, M = 128; ff P = 4, M = 64. Closest to a threshold: ss's f(70) estimate needs
-# M >= 49.1 (2 % above M = 48), tt's 10 C reading is 6 % under 2 f_ref (P = 2).
-CAL_HZ = {"ss": (18.09e3, 150.4e3), "tt": (61.51e3, 365.4e3), "ff": (182.5e3, 763.1e3)}
-K_MIN_70C = 7
+# Trim words: the trim rule (jts/lut.py, its constants generated with the look-up table in
+# rtl/jts_fdc_trim.json) applied to the die's two calibration readings at 10 and 60 C. The die is
+# the nominal die of the run's process at the run's supply, and its readings are the real-number
+# model's frequencies there (model/jts_osc_model.sv, the model's corner of that process; the
+# converter's own calibration conversions through its RTL are bench resolution's). The same model
+# gives the run's expected frequency, for its maximum step.
+TRIM_JSON = os.path.join(ROOT, "rtl", "jts_fdc_trim.json")
 
 
 def window_m(trim_m):
     """M = {2, 3}[TRIM_M[0]] << (2 + TRIM_M[3:1]): 8 .. 1536 (as rtl/jts_fdc.sv)."""
-    return (3 if trim_m & 1 else 2) << (2 + (trim_m >> 1))
+    return lut.m_len(trim_m)
 
 
-def trim_words(f10, f60):
-    """(TRIM_P, TRIM_M) of the interim rule from a die's readings at 10 and 60 C, in Hz."""
-    trim_p = max(tp for tp in range(4) if tp == 0 or f10 / 2 ** tp >= F_REF_HZ)
-    f70 = f60 * (f60 / f10) ** (10.0 / 50.0)
-    for trim_m in sorted(range(16), key=window_m):
-        if window_m(trim_m) * 2 ** trim_p * F_REF_HZ / f70 >= K_MIN_70C:
-            return trim_p, trim_m
-    raise MeasurementError(f"no window M gives K >= {K_MIN_70C} at 70 C (f70 ~ {f70:g} Hz)")
+def model_die(run_dir, process, vdd, temps):
+    """The model's f of the process's nominal die at vdd, at each of temps."""
+    if process not in oscmodel.PROCESS_CORNER:
+        raise MeasurementError(f"process {process!r} has no corner in the model "
+                               f"(known: {', '.join(oscmodel.PROCESS_CORNER)})")
+    c = oscmodel.corner_index(oscmodel.PROCESS_CORNER[process])
+    got = oscmodel.model_freqs(os.path.join(run_dir, "model"), [(c, t, vdd) for t in temps], periods=0)
+    return [f for f, _ in got]
+
+
+def trim_words(run_dir, process, vdd):
+    """(TRIM_P, TRIM_M) of the trim rule for the nominal die's readings at 10 and 60 C."""
+    from resolution import rule_of
+    f10, f60 = model_die(run_dir, process, vdd, lut.CAL_TEMPS)
+    _, trim_p, trim_m = rule_of(TRIM_JSON).pick(f10, f60)
+    return trim_p, trim_m
 
 
 # ------------------------------------------------------------------------------------------------
-# Run length and step. The nominal die's frequency at 0, 10, 27, 60 and 70 C, 1.8 V (the same
-# scratch runs as the readings) gives the run its maximum step, a fraction of the expected period
-# (ln f interpolated in T; the supply moves f by well under 1 % over 1.6-2.0 V). The step bounds
-# only the time between points: the level shifter's and the converter's edges are resolved by the
-# step control and the bridges' breakpoints.
-F_NOMINAL_HZ = {
-    "ss": {0: 10.28e3, 10: 18.09e3, 27: 42.09e3, 60: 150.4e3, 70: 204.0e3},
-    "tt": {0: 37.40e3, 10: 61.51e3, 27: 127.4e3, 60: 365.4e3, 70: 466.9e3},
-    "ff": {0: 120.6e3, 10: 182.5e3, 27: 329.8e3, 60: 763.1e3, 70: 928.7e3},
-}
+# Run length and step: the model's frequency of the die at the run's temperature gives the run its
+# maximum step, a fraction of the expected period. The step bounds only the time between points:
+# the level shifter's and the converter's edges are resolved by the step control and the bridges'
+# breakpoints.
 STEPS_PER_PERIOD = 40
 MAX_STEP_S = 1e-6
 
@@ -93,8 +85,8 @@ MAX_STEP_S = 1e-6
 # reference period after the 10th rising reference edge (0.31 ms, during the wake) and falls at
 # 1.25 ms, after BUSY has risen (the wake ends 33 to 34 reference periods after EN, 1.02-1.05 ms);
 # the bench checks that BUSY rose while START was high. The run stops where DONE or ERR rises
-# (ngspice's `stop when`), or at RUN_END_S: the wake, then 16 ms, more than the first hand
-# table's longest conversion (about 14 ms), so a run that reaches RUN_END_S had no result.
+# (ngspice's `stop when`), or at RUN_END_S: the wake, then 16 ms, more than the conversion_time
+# row's 10 ms, so a run that reaches RUN_END_S had no result.
 RST_RISE_S = 2e-6
 EN_RISE_S = 10e-6
 START_RISE_S = 10.25 * T_REF_S
@@ -161,20 +153,12 @@ wrdata macro.dat v(en) v(start) v(osc) v(busy) v(done) v(err) v(xtop.hold) v(xto
 .endc
 """
 
-def expected_freq(process, temp):
-    """The nominal die's frequency at temp (ln f interpolated, and extrapolated, in T)."""
-    table = sorted(F_NOMINAL_HZ[process].items())
-    ts = [t for t, _ in table]
-    i = min(max(1, next((k for k, t in enumerate(ts) if t >= temp), len(ts) - 1)), len(ts) - 1)
-    (t0, f0), (t1, f1) = table[i - 1], table[i]
-    return math.exp(math.log(f0) + (temp - t0) * (math.log(f1) - math.log(f0)) / (t1 - t0))
-
-
 def write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m):
     levels = {"tp0": trim_p & 1, "tp1": trim_p >> 1 & 1,
               **{f"tm{b}": trim_m >> b & 1 for b in range(4)}}
     trim_drivers = "\n".join(f"r{pin} {pin} {'vsup' if bit else '0'} 8k" for pin, bit in levels.items())
-    tmax = min(MAX_STEP_S, 1.0 / (expected_freq(process, temp) * STEPS_PER_PERIOD))
+    f_die = model_die(run_dir, process, vdd, [temp])[0]
+    tmax = min(MAX_STEP_S, 1.0 / (f_die * STEPS_PER_PERIOD))
     deck = DECK.format(
         corner=corner, process=process, temp=temp, header=signoff_env("SIGNOFF_HEADER"),
         netlist=signoff_env("SIGNOFF_NETLIST"), root=ROOT,
@@ -280,10 +264,7 @@ def main():
         run_dir = signoff_env("SIGNOFF_DIR")
         corner, process = signoff_env("SIGNOFF_CORNER"), signoff_env("SIGNOFF_PROCESS")
         vdd, temp = float(signoff_env("SIGNOFF_VDD")), float(signoff_env("SIGNOFF_TEMP"))
-        if process not in CAL_HZ:
-            raise MeasurementError(f"process {process!r} has no calibration readings here "
-                                   f"(known: {', '.join(CAL_HZ)})")
-        trim_p, trim_m = trim_words(*CAL_HZ[process])
+        trim_p, trim_m = trim_words(run_dir, process, vdd)
         compile_rtl(run_dir)
         deck, tmax = write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m)
         wall = run_deck(run_dir, deck)

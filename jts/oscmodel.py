@@ -20,6 +20,7 @@ MODEL_TB = os.path.join(ROOT, "tb", "jts_osc_model_tb.sv")
 # The model's corners (model/jts_osc_coeffs.svh): sign-off's corner names and the model's index.
 CORNERS = {"ss_cold": 0, "tt": 1, "ff_hot": 2}
 CORNER_VDD = {"ss_cold": 1.6, "tt": 1.8, "ff_hot": 2.0}   # the specification, section Corners
+PROCESS_CORNER = {"ss": "ss_cold", "tt": "tt", "ff": "ff_hot"}   # the model's corner of a process
 RUN_AGREEMENT = 1e-6   # f_run against f_eq: the model's OSC must keep its own equation's frequency
 
 _POINT = re.compile(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)$")
