@@ -114,7 +114,20 @@ resolution: py-deps
 	rm -rf build/resolution
 	signoff sim $(CONFIG) resolution --corner ss_cold,tt,ff_hot -j 3 --out build/resolution
 
+# The datasheet: one whole sign-off run (into build/datasheet/run), then doc/datasheet.py writes
+# doc/datasheet.md and its plots from that run's figures (both committed, generated), naming the
+# commit and whether the working tree was clean when the run started. matplotlib is installed for
+# $(PYTHON) if it lacks it.
+DATASHEET_OUT := build/datasheet
+datasheet: py-deps $(FDC_VVP) $(CORE_GDS)
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	mkdir -p $(DATASHEET_OUT)
+	@c=$$(git rev-parse HEAD); if [ -z "$$(git status --porcelain)" ]; then k=true; else k=false; fi; \
+	  echo "{\"commit\": \"$$c\", \"clean\": $$k}" > $(DATASHEET_OUT)/stamp.json
+	signoff run $(CONFIG) --out $(DATASHEET_OUT)/run
+	$(PYTHON) doc/datasheet.py $(DATASHEET_OUT)/run $(DATASHEET_OUT)/stamp.json
+
 # Commands of the specification not built yet: each stands in signoff/pending.
-fdc datasheet:
+fdc:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2
