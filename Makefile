@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model fdc fdc-sim fdc-bench datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model model-fit lut resolution fdc fdc-sim fdc-bench datasheet test
 
 # The Python packages that the benches, the measurement package and its tests import (numpy; pytest
 # for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
@@ -99,13 +99,41 @@ test: py-test-deps $(FDC_VVP) $(CORE_GDS)
 # 1.8, 2.0 V at 35 C) at each corner, then model/fit.py writes model/jts_osc_coeffs.svh (committed,
 # generated). Bench model (in `make test`) checks the model against the transistors at 0, 27, 70 C.
 MODEL_OUT := build/model
-model: py-deps $(CORE_GDS)
+model: model-fit
+	rm -rf $(MODEL_OUT)-check
+	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
+	$(MAKE) lut
+
+# The fit alone (make model's first half; the planted fault header_source_narrow's build).
+model-fit: py-deps $(CORE_GDS)
 	rm -rf $(MODEL_OUT)
 	signoff sim $(CONFIG) modelfit --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)
 	$(PYTHON) model/fit.py $(MODEL_OUT)
-	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
+
+# The converter's look-up table and trim rule from the model (rtl/gen_lut.py): writes
+# rtl/jts_fdc_lut.svh and rtl/jts_fdc_trim.json (committed, generated) and build/lut/report.md.
+lut: py-deps
+	$(PYTHON) rtl/gen_lut.py --out-dir build/lut
+
+# Bench resolution at every corner (the converter's RTL around the model), as make test runs it.
+resolution: py-deps
+	rm -rf build/resolution
+	signoff sim $(CONFIG) resolution --corner ss_cold,tt,ff_hot -j 3 --out build/resolution
+
+# The datasheet: one whole sign-off run (into build/datasheet/run), then doc/datasheet.py writes
+# doc/datasheet.md and its plots from that run's figures (both committed, generated), naming the
+# commit and whether the working tree was clean when the run started. matplotlib is installed for
+# $(PYTHON) if it lacks it.
+DATASHEET_OUT := build/datasheet
+datasheet: py-deps $(FDC_VVP) $(CORE_GDS)
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	mkdir -p $(DATASHEET_OUT)
+	@c=$$(git rev-parse HEAD); if [ -z "$$(git status --porcelain)" ]; then k=true; else k=false; fi; \
+	  echo "{\"commit\": \"$$c\", \"clean\": $$k}" > $(DATASHEET_OUT)/stamp.json
+	signoff run $(CONFIG) --out $(DATASHEET_OUT)/run
+	$(PYTHON) doc/datasheet.py $(DATASHEET_OUT)/run $(DATASHEET_OUT)/stamp.json
 
 # Commands of the specification not built yet: each stands in signoff/pending.
-fdc datasheet:
+fdc:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2

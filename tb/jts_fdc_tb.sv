@@ -13,7 +13,7 @@
 // word or frequency to run says so (a failed check, or "not run" printed for a near-1 draw).
 // Built with -I tb/lut_handover first and run with +handover, it runs the random and near-1
 // ratios against that test table (its header says why) and checks that the window's hand-over to
-// reference edges ran.
+// reference edges ran; and the slowest and fastest dies, which that table converts in full.
 //
 // Cases: every trim word (trim); random trim words and ratios on both sides of f_REF (ratio);
 // ratios near 1 (near1); the calibration word on the ss_cold die at 10 C and the ff_hot die at
@@ -433,9 +433,17 @@ module jts_fdc_tb;
     for (int i = 0; i < 4; i++) begin
       P = 1 << i;
       set_die(1, 27.0, 1.8, (i == 3) ? 3.0e6 : 400.0e3);
-      tm = find_tm(i, die_hz(), 40.0, 1'b0);       // a DONE where the table gives one
-      if (tm < 0) tm = find_tm(i, die_hz(), 40.0, 1'b1);
-      if (tm < 0) tm = 10;
+      // a trim word that the table ends in DONE, its conversion lasting past the stop (2 ms or
+      // more, 40 ms at most); else one that it ends in ERR, its estimation lasting past it
+      tm = -1;
+      for (int c = 0; c < 16; c++)
+        if (tm < 0 && outcome(i, c, die_hz()) == 1 && est_ms(i, c, die_hz()) >= 2.0
+            && est_ms(i, c, die_hz()) <= 40.0) tm = c;
+      for (int c = 0; c < 16; c++)
+        if (tm < 0 && outcome(i, c, die_hz()) == 0
+            && 1.0e3 * window_m(c) * P / die_hz() >= 2.0) tm = c;
+      check(tm >= 0, "wdog", $sformatf("no trim word at %.0f Hz, P %0d, lasts past the stop", die_hz(), P));
+      if (tm < 0) tm = 15;
       en = 1'b0;
       trim_p = 2'(i);
       trim_m = 4'(tm);
@@ -504,9 +512,10 @@ module jts_fdc_tb;
   // largest counts are printed against their limits.
   task automatic case_slow_fast();
     int  tms [0:3] = '{0, 5, 10, 15};
-    int  tm;
+    int  tm, n_done;
     for (int side = 0; side < 2; side++) begin
       worst_e = 0.0;
+      n_done  = 0;
       owd_max = 0;
       rwd_max = 0;
       for (int i = 0; i < 4; i++) begin
@@ -518,13 +527,14 @@ module jts_fdc_tb;
           tm = (tms[i] + ((d & 1) ? -(d + 1) / 2 : (d + 2) / 2) + 16) % 16;
         convert(3 * (1 - side), tm, i & 1);
         check_as_table(side ? "fast" : "slow", 3 * (1 - side), tm);
+        n_done += (done === 1'b1);
       end
       check(owd_max < OWD_REF - 1, side ? "fast" : "slow",
             $sformatf("the oscillator watchdog reached %0d of %0d", owd_max, OWD_REF));
       check(rwd_max < RWD_P * ((side == 0) ? 8 : 1) - 1, side ? "fast" : "slow",
             $sformatf("the reference watchdog reached %0d of %0d", rwd_max, RWD_P * ((side == 0) ? 8 : 1)));
-      $display("%s     %s: largest oscillator-watchdog count %0d of %0d reference cycles, reference-watchdog count %0d of %0d OSC edges",
-               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", owd_max, OWD_REF,
+      $display("%s     %s: %0d of 4 conversions DONE, the rest the table's ERR; largest oscillator-watchdog count %0d of %0d reference cycles, reference-watchdog count %0d of %0d OSC edges",
+               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", n_done, owd_max, OWD_REF,
                rwd_max, RWD_P * ((side == 0) ? 8 : 1));
       summary(side ? "fast" : "slow", 4);
     end
@@ -539,6 +549,9 @@ module jts_fdc_tb;
       n_conv = 0; case_rand(24);
       n_conv = 0; case_near(24, 1.0);
       check(n_handed_ref > 0, "handover", "no window was handed over to reference edges");
+      // the slowest and fastest dies through whole conversions, where the product table may
+      // give them no entry (its rows per TRIM_P follow the dies each class serves)
+      n_conv = 0; case_slow_fast();
       $display("checks = %0d", n_checks);
       $display("failures = %0d", n_fail);
       $finish;

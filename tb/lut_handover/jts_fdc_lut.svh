@@ -5,7 +5,8 @@
 // counted fewer cycles by the stop count. Here the bins that hold K = M (g = 0 with h = b, where
 // r = f_p / f_ref lies in (M / (M + 1), M / (M - 1)): either clock may be the slower) name the
 // oscillator, as every bin whose nominal band lies at or below r = 1 does; the rest name the
-// reference. Every valid entry stops at 64 counts of its counter (short conversions; the
+// reference. The same build runs the slowest and fastest dies (8 kHz at P = 8, 3 MHz at P = 1)
+// through whole conversions, which the product table need not give an entry. Every valid entry stops at 64 counts of its counter (short conversions; the
 // resolution is not this table's concern). Rows g = -8 .. 8 are valid. Same signature and entry
 // layout as the product table.
 
