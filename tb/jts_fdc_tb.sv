@@ -152,7 +152,8 @@ module jts_fdc_tb;
     logic [JTS_LUT_W-1:0] e0, e3;
     worst_e = 0.0;
     for (int i = 0; i < 6; i++) begin
-      tm = 2 + 2 * (i % 3);             // M = 16, 32, 64
+      tm = 3 + 2 * (i % 3);             // M = 24, 48, 96: h = 1, where row TRIM_P = 3 holds the
+                                        // calibration word's entries (h = 0 there is ERR)
       // a ratio (both classes' raw f in 8 kHz .. 3 MHz) with a certain outcome for each class,
       // DONE for both where one of 200 draws gives it
       best = 0;
