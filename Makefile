@@ -133,7 +133,12 @@ datasheet: py-deps $(FDC_VVP) $(CORE_GDS)
 	signoff run $(CONFIG) --out $(DATASHEET_OUT)/run
 	$(PYTHON) doc/datasheet.py $(DATASHEET_OUT)/run $(DATASHEET_OUT)/stamp.json
 
-# Commands of the specification not built yet: each stands in signoff/pending.
-fdc:
-	@echo "make $@: not built yet (signoff/pending lists it)" >&2
-	@exit 2
+# The converter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (bench flow): flow/run.sh
+# takes rtl/ as it stands through synthesis, floorplan, placement, clock tree and routing into an
+# empty build/flow/, then benches/flow.py prints the routed design's DRC and antenna violations,
+# the worst slack over the slow and fast corners, power and area (about 6 minutes on 2 cores).
+flow:
+	signoff sim $(CONFIG) flow
+
+# The converter's own proof: its bench and reset test, then its flow.
+fdc: fdc-bench flow
