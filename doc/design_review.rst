@@ -36,11 +36,11 @@ The second review's cases, in brief:
    * - R1
      - octave window steps can't place a die's 0-70 C range
      - resolution rows at every corner, plus the row that scales the model's f by 2^(k/8)
-     - open: the model, the LUT generator and the resolution bench are not built (signoff/pending); the converter already has half-octave M steps (TRIM_M[0])
+     - shown (sign-off run of 8dffe1e, model view unless named): bench resolution at every corner, the generated table and the trim rule's words on each corner's nominal die: spread 24.8 / 18.4 / 20.1 %, longest conversion 7.8 / 7.3 / 7.5 ms (ss_cold / tt / ff_hot); the project's rows resolution_spread_scaled and conversion_time_scaled (f scaled by 2^(k/8), k = 0..7) met with the same worst figures; the generator checks both temperature ends for every trim it picks (build/lut/report.md)
    * - R2
      - one LUT does not know S
      - resolution rows; the LUT generator's worst bin per trim
-     - open: the hand LUT is indexed by TRIM_P but holds one stop rule; the generator is not built (signoff/pending)
+     - shown: the table has one row a class (TRIM_P 0, 1, 2 for the ss, tt and ff dies, picked by the calibration slope); the generator's report gives the worst entry of each row (25.8 / 20.7 / 19.4 % in its ideal reckoning); resolution rows met at every corner (R1)
    * - R3
      - the differential ring can start in a wrong mode
      - bench mode (one edge, OUTP/OUTN in anti-phase, from zero state, mismatch off) at every corner; the wake-up post script fails a wrong mode; a planted fault (HOLD removed)
@@ -52,11 +52,11 @@ The second review's cases, in brief:
    * - R5
      - a window started on a common edge loses a count
      - converter's window on slower-clock edges; row typ_conversion within one count
-     - shown on transistors: rows conversion_typical and conversion (bench macro, within one count of the faster counter) met at ss_cold, tt and ff_hot in CI, and in the twelve runs of make corners; the self-checking bench over random phases and ratios is the next issue's (signoff/pending)
+     - shown: bench fdc (converter RTL around the model, Icarus): counts within one count of the faster counter (worst 0.94) over random ratios on both sides of f_ref and random phases, every trim word and the calibration word, and the assertion that both window edges are slower-clock edges; the converter hands the window to the other clock where the table's named counter counted more (doc/notes); 0 failures in 4731 checks (bench fdc on b005a1d)
    * - R6
      - aborts rest on the stopped clock
      - reset test: missing reference, stopped oscillator, EN and RST_N low mid-window, trim change mid-conversion
-     - open: saturating counters, ERR on K < 2 and on saturation, asynchronous clear of the oscillator domain are built; the watchdogs and the reset test are not (signoff/pending)
+     - shown: both watchdogs built (no OSC edge for 64 reference cycles, seen on the raw OSC; no reference edge for 256 prescaled cycles); the reset test (bench fdc) counts 0 unknown output bits over 569 samples with RST_N and EN low mid-window, a trim change mid-conversion, a missing reference and a stopped oscillator, each followed by a checked conversion; the planted fault osc_watchdog_dead fails row fdc_bench
    * - R7
      - the batch curve read past its end points gives false errors
      - measurement-package test with a sample 10 C outside the nominal span
@@ -72,19 +72,19 @@ The second review's cases, in brief:
    * - R10
      - model agreement checked on its own fit points
      - model bench prints f and S errors at each corner
-     - open: the model is not built (signoff/pending)
+     - open for S: bench model at every corner (model against the extracted core at 0, 27, 70 C): frequency within 0.30 % (row model_agreement met), S within 1.76 % at tt, 0 C against the project's 1 % (row model_s_error, signoff/pending with three recorded attempts, doc/notes)
    * - S1
      - the 8 kHz floor at ss_cold allows a core that can't meet 25 % and 10 ms
      - LUT time check on simulated f(T) before the core is drawn
-     - open: listed in signoff/pending (the LUT generator and the resolution bench are not built)
+     - shown (model view): the generator's report names where f / P crosses 32.768 kHz for each class (ss 21.6 C at S 4.81 %/C, tt 11.3 C at 4.65 %/C, ff 1.8 C at 4.35 %/C) and every bin's time; the longest conversion at every corner is under 8 ms (bench resolution)
    * - S2
      - calibration readings taken with any trim can return ERR or have no LUT entry
      - one calibration trim word (P = 8, M = 1536) in plan, datasheet and converter bench; K < 2 gives ERR
-     - partly fixed: the converter gives ERR for K < 2; the calibration word and its bench are open (signoff/pending)
+     - shown: the calibration word (P = 8, M = 1536) has its own row of the generated table, every entry that a reading can reach valid; bench resolution takes each die's readings with it through the converter's RTL (DONE at every corner, resolution 0.8-31 mC, 16-680 ms); bench fdc runs it on the ss_cold die at 10 C and the ff_hot die at 60 C at 1.6, 1.8 and 2.0 V (DONE); the datasheet gives the procedure
    * - S3
      - the START handshake was undefined
      - a bench that raises START off the reference's edges, during the wake, and holds it
-     - partly fixed: the RTL takes a rising START, clears DONE and ERR at once and keeps a START raised during the wake pending; bench macro raises START off the reference's edges during the wake and holds it until BUSY rises, at every corner in CI; the converter bench's cases are the next issue's (signoff/pending)
+     - shown: bench fdc's START cases (raised off the reference's edges, during the wake, held high for a whole conversion, a 3 ns pulse, raised again mid-conversion; DONE and ERR clear at once); bench macro raises START during the wake at every corner on transistors
    * - F1
      - the level shifter is a ratio design that loses edges under mismatch
      - mc at every corner with every sample giving a value (CI); the shifter under mismatch, 200 samples at ss and ff, 0 and 70 C, outside CI and recorded; the same figures at reltol = 1e-3 and the default chgtol as at 1e-4
@@ -100,7 +100,7 @@ The second review's cases, in brief:
    * - F4
      - TRIM_P cancels out of the LUT's index
      - converter bench: TRIM_P = 0 and 3 at the same prescaled ratio select their own entries; resolution rows
-     - open: the next issue (model, LUT generator, converter bench)
+     - shown: the index is {TRIM_P, g}; bench fdc runs TRIM_P = 0 and 3 at the same prescaled ratio and checks each entry used against the table (the entries differ: the classes' own rows); resolution rows met (R1)
    * - F5
      - the simulation does not fit a 2-core CI
      - `.ci/run` prints each bench's core-minutes and the total: <= 200 core-minutes and <= 30 min on 8 cores
@@ -112,11 +112,11 @@ The second review's cases, in brief:
    * - G1
      - the conversion figure counted a prescaled count as P counts
      - bench macro at ff_hot with P > 1
-     - shown: the figure counts N_fast = max(N_OSC, N_REF) in the converter's own counts; bench macro at ff_hot runs P = 4 (interim trim rule, stated in benches/macro.py)
+     - shown: the figure counts N_fast = max(N_OSC, N_REF) in the converter's own counts; bench macro runs P = 2 at tt and P = 4 at ff_hot with the trim rule's words (CI), and make corners runs P = 1, 2, 4
    * - G2
      - START taken only after the oscillator domain's release deadlocks on a dead OSC
      - converter bench: OSC stuck low and high, START raised during the wake: ERR within about 70 reference cycles; TRIM_P changed between conversions with OSC running
-     - open: the next issue (converter bench, watchdogs)
+     - shown: START is taken with the oscillator domain held clear; bench fdc: OSC stuck low and stuck high with START raised during the wake give ERR on the 64th reference edge after the take; the slowest healthy die (8 kHz at P = 8) never trips a watchdog; TRIM_P changed between conversions with OSC running
    * - G3
      - the shifter's current left no room for a logic edge, and a starved OSC edge passes every row
      - project row on OSC's 10-90 % transition at every corner; active row
@@ -124,11 +124,11 @@ The second review's cases, in brief:
    * - G4
      - the three-term model form cannot hold S within 1 %
      - model bench prints the S error at each corner
-     - open: the next issue (model)
+     - shown for the form, open for S at one point: the model is ln f = a + b/T + c ln T + e T + d (VDD - 1.8) per corner, fitted at 5, 20, 35, 50, 65 C; bench model prints the S error at each corner: 0.96 / 1.76 / 0.52 % at worst (R10)
    * - G5
      - calibration readings land on LUT entries that no conversion uses
      - converter bench with the ss model at 10 C and the calibration word: DONE
-     - open: the next issue (LUT generator, converter bench)
+     - shown: bench fdc, the ss_cold model at 10 C with the calibration word: DONE; every calibration entry valid by construction of the generator (S2)
    * - G6
      - the plan's ring row said HOLD leaves cell 1's OUTN free
      - row ring_hold and the planted fault hold_removed
