@@ -12,8 +12,9 @@ floorplan, placement, clock tree, routing and the final report), then judges its
   its 5 % derate, clocks propagated). Setup takes setup, recovery and output checks; hold takes
   hold, removal and output checks.
 Reported, not bound: power_uw (the flow's report_power, the larger of its two corners),
-area_um2 (standard-cell area, fill and tap cells aside, from the flow's final metrics),
-utilisation_pct, and the run's wall time and core-minutes.
+area_um2 (the converter's own cells: the flow's standard-cell area, which counts the tap cells
+and not the fill, less the tap cells; tap_area_um2 beside it), utilisation_pct, and the run's wall
+time and core-minutes.
 
 Power's activity: OpenSTA's defaults in the flow's final report: each clock toggles at the SDC's
 rate (OSC and OSC / P at 3 MHz, P = 1: the fastest oscillator at ff_hot, running all the time;
@@ -32,6 +33,10 @@ import sys
 import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+
+from jts.cli import emit  # noqa: E402
+
 WORK = os.path.join(ROOT, "build", "flow")
 BASE = "sky130hd/jts_fdc/base"
 RESULTS = os.path.join(WORK, "results", BASE)
@@ -47,10 +52,6 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 class FlowError(Exception):
     pass
-
-
-def emit(name, value):
-    print(f"{name} = {value:.10g}")
 
 
 def need(path):
@@ -149,15 +150,17 @@ def flow_power():
 
 
 def flow_area():
-    """Standard-cell area, core area and utilisation from the flow's final metrics."""
+    """The converter's cell area (the standard cells less the tap cells; fill is not counted in
+    the flow's standard-cell area), the tap cells' area, core and die area from the final metrics."""
     metrics = json.loads(read(os.path.join(LOGS, "6_report.json")))
     try:
-        cells = float(metrics["finish__design__instance__area__stdcell"])
+        stdcell = float(metrics["finish__design__instance__area__stdcell"])
+        taps = float(metrics["finish__design__instance__area__class:tap_cell"])
         core = float(metrics["finish__design__core__area"])
         die = float(metrics["finish__design__die__area"])
     except (KeyError, ValueError) as e:
         raise FlowError(f"6_report.json: {e}")
-    return cells, core, die
+    return stdcell - taps, taps, core, die
 
 
 def main():
@@ -179,7 +182,7 @@ def main():
             raise FlowError(f"{c}: check_setup finds unclocked registers, unconstrained "
                             f"endpoints or other gaps ({out}/{c}/check_setup.rpt)")
     power = flow_power()
-    cells, core, die = flow_area()
+    cells, taps, core, die = flow_area()
 
     emit("violations", drc + ant_pins)
     emit("route_drc_markers", drc)
@@ -195,9 +198,10 @@ def main():
     for c, p in power.items():
         emit(f"power_{c}_uw", p * 1e6)
     emit("area_um2", cells)
+    emit("tap_area_um2", taps)
     emit("core_area_um2", core)
     emit("die_area_um2", die)
-    emit("utilisation_pct", 100.0 * cells / core)
+    emit("utilisation_pct", 100.0 * (cells + taps) / core)   # as the flow counts it: taps in
     emit("flow_wall_min", wall / 60.0)
     emit("flow_core_min", cpu / 60.0)
 
