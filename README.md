@@ -92,14 +92,32 @@ commit 3908beb (`bash .ci/run` on a clean clone: `signoff run signoff/jalthermos
 The whole CI run took 614 s on this 8-core machine and 58.4 core-minutes (`.ci/run` prints each
 bench's share; the mismatch runs take 43.3 of them).
 
+The rows that this issue added, from the CI run of 6bee2fc (`bash .ci/run` on a clean clone; view
+named in each line; converter area as bench flow reports it since 4603b99, read from that run's
+flow metrics):
+
+| figure (row) | ss_cold | tt | ff_hot | limit |
+|---|---|---|---|---|
+| model's f against the extracted core, 0/27/70 C (model_agreement) | 0.12 % | 0.30 % | 0.13 % | <= 2 % |
+| model's S against the extracted core (model_s_error) | 0.96 % | 1.76 % | 0.52 % | <= 1 % (pending) |
+| resolution spread, model + converter RTL (resolution_spread) | 24.8 % | 18.4 % | 20.1 % | <= 25 % |
+| longest conversion, model + converter RTL (conversion_time) | 7.77 ms | 7.34 ms | 7.50 ms | <= 10 ms |
+| trim words of the corner's die (TRIM_P / TRIM_M) | 0 / 4 | 1 / 7 | 2 / 9 | - |
+| calibration reading at 10 C, model + RTL | 681 ms | 199 ms | 67 ms | reported |
+| noise estimate: period jitter; temperature noise of a conversion | 1590 ppm; 4.1 mK | 1576 ppm; 3.4 mK | 1129 ppm; 4.9 mK | reported |
+
+Converter (RTL; once): bench fdc 0 failures in 4731 checks, reset test 0 unknown output bits over
+569 samples; flow (routed, slow and fast, 5 % derate): 0 violations, setup slack 296.8 ns, hold
+slack 0.115 ns, power 19.2 uW, 20,024 um2 of cells on a 30,426 um2 die (budget 15,000 um2:
+pending). The whole CI run: 1547 s, 100.3 core-minutes.
+
 The datasheet (`doc/datasheet.md`, made by `make datasheet` from one whole sign-off run) has every
-row's figure per corner with its view, the model, resolution, calibration, noise, power and area
-figures, and the plots. The table above is from the CI run of 3908beb; the rows that this issue
-added (model, resolution, converter bench and reset test, flow, noise) are in the datasheet.
+row's figure per corner with its view and plots; the committed one comes from the sign-off run of
+8dffe1e (it says so), which had neither the converter's bench nor its flow.
 
 `make corners` (bench macro at ss, tt, ff x 1.6, 2.0 V x 0, 70 C; extracted core with the
-converter's RTL, run at commit 8dffe1e's circuit with the generated look-up table and the trim
-rule's words), conversion error in counts, every run ending with DONE:
+converter's RTL, run at commit 1b4af5e with the generated look-up table and the trim rule's
+words), conversion error in counts, every run ending with DONE:
 
 
 | process | VDD (V) | T (C) | P | M | N_OSC | N_REF | f from counts (kHz) | f of OSC (kHz) | error (counts) | BUSY to DONE (ms) | simulation (s) |
