@@ -1,37 +1,75 @@
 // jts_fdc: the uniform-resolution frequency-to-digital converter of jalthermosc (sky130_fd_sc_hd).
-// After EN rises it releases the ring (HOLD) on the 4th reference edge and takes a rising START
-// once 33 reference periods have passed; a START raised during the wake, or while EN is low,
-// stays pending, and a rising START clears DONE and ERR at once. At the take it latches the trim
-// words with the oscillator domain held clear, and releases that domain one reference cycle later.
-// A conversion counts the prescaled oscillator (OSC / P) and the 32.768 kHz reference together.
-// The reference cycles K in the first M prescaled cycles give the index {TRIM_P, g, h, b} of a
-// constant table (rtl/jts_fdc_lut.svh; g = p - 3 - TRIM_M[3:1] with p K's leading one, b the bit
-// below it, h = TRIM_M[0]), whose entry names the slower counter and its stop count. Each side
-// captures the other's count on its own first edge, so the measured window can start on either
-// clock's edge; it ends on an edge of the named counter's clock once that counter reaches the stop
-// count (at once if it already has). If by then the named counter has counted more cycles than the
-// other, the other clock is the slower one (the estimate cannot tell when K is about M), and the
-// window ends on that clock's next edge instead. The window's edges are thus those of the clock
-// with the smaller count, and N_OSC and N_REF are each exact to one count of the faster counter:
-// f = P N_OSC / N_REF x 32768 Hz. Counters saturate; K < 2 or an invalid entry gives ERR.
-// Two watchdogs run from the take: no oscillator edge for 64 reference cycles (seen on the raw
-// OSC, so that a slow die at P = 8 does not trip it while the prescaled domain is being released),
-// or no reference edge for 256 prescaled oscillator cycles (counted on the raw OSC as 256 P
-// edges); either ends the conversion with ERR. A missing reference raises ERR and drops BUSY from
-// the oscillator side, since the reference domain cannot move; ERR stays high while the reference
-// is missing, and a START raised then is taken once it is back. A START raised in the two to
-// three reference cycles after a take is not recorded (nor, if the reference stopped within them,
-// until it is back). Nothing is taken without the reference: a START waits for it.
-// EN low or RST_N low clears the converter at once (asynchronously); a START raised during a
-// conversion aborts it, and is then taken as a new one.
-// Behaviour in full: the architecture, sections "Macro pins (jts_top)" and "Converter", and the
-// design review's R5, R6, F4 and G2.
+//
+// Wake. After EN rises the converter releases the ring (HOLD) on the 4th reference edge and takes
+// a request from the 34th on (33 whole reference periods: the wake).
+//
+// Handshake (the architecture, section "Handshake"). A rising START is counted in a two-bit Gray
+// count clocked by START itself, so no rising edge is missed however short or late; the reference
+// domain reads it through two flops and receives a request when it differs from the count it last
+// received. A receipt latches TRIM_P and TRIM_M, raises BUSY and clears DONE and ERR on the same
+// reference edge; a receipt during a conversion aborts it and starts the new one (the trim words
+// then on the pins). Firmware holds START until BUSY rises (2 to 3 reference periods; during the
+// wake, BUSY rises at once and the conversion starts after it). EN low or RST_N low clears the
+// count and the whole converter at once: every request is cancelled, and a START held high through
+// them is no request (it must fall and rise again).
+//
+// Conversion (the architecture, section "Converter"). Two counters serve both windows: the
+// oscillator counter cnt_o on the prescaled clock clk_p = OSC / P, and the reference counter cnt_r
+// on CLK_REF. The take (the first reference edge after the receipt once the wake is over)
+// releases the oscillator domain and opens the reference side's window gate win_r on that edge
+// (r0). The oscillator side follows win_r through two flops (the second is its own gate win_o) and
+// counts each clk_p edge while win_o is high; the reference side follows win_o through two flops
+// and counts each reference edge while that copy is high (cnt_r, the count F of the window on
+// oscillator edges), while an up/down count e_q keeps O - F, where O is the count of reference
+// edges while win_r is high (the window on reference edges). So both windows run at once from the
+// start, each with its follower's two-flop delay at both of its ends:
+//   W_r = (r0, r_end]  reference edges O,  oscillator edges cnt_o (exact to one count);
+//   W_o = (A, B]       oscillator edges cnt_o,  reference edges F (exact to one count).
+// Estimation: the first M prescaled cycles of W_o. The oscillator side flags their end; when the
+// reference side sees the flag, F is K, the reference cycles in those M cycles. K's leading one p
+// and the bit below it b (a 5-bit snapshot; K itself is not kept) index the generated table
+// (rtl/jts_fdc_lut.svh) with TRIM_P and h = TRIM_M[0] (g = p - 3 - TRIM_M[3:1]); its entry names
+// the slower clock and its stop count. K < 2 or an invalid entry ends in ERR.
+// End of the measured window (its counts continue from the estimation: nothing restarts):
+//   - entry on the reference: win_r falls on the reference edge where O reaches the stop count;
+//   - entry on the oscillator, and K >= M + 2 (the oscillator surely the slower): the oscillator
+//     side closes W_o itself on the clk_p edge where cnt_o reaches the stop count (the count and
+//     sure_q cross held stable behind the two-flop flag go_q); once the reference side sees win_o
+//     low, W_o's pair is the result;
+//   - entry on the oscillator, K <= M + 1 (the two clocks too close for the estimate to tell): the
+//     oscillator side flags the stop count, and win_r falls on the reference edge that sees it.
+// After win_r falls, win_o follows it down and the reference side waits until its copy of win_o
+// is low: both counters are then frozen, and a window that ended on a reference edge has waited
+// for OSC edges after it. The result is the pair of the window whose own clock is the slower:
+// W_r's (N_REF = O, loaded into cnt_r) when O <= cnt_o, else W_o's (N_REF = F).
+// The frozen counters drive N_OSC and N_REF: f = P N_OSC / N_REF x 32768 Hz, each count exact to
+// one count of the faster counter, and DONE rises at least one reference edge after N_REF's last
+// change. N_OSC and N_REF hold while DONE is high (until the next receipt, EN low or RST_N low).
+// The prescaler runs while the ring runs (HOLD high), so clk_p is a steady OSC / P in every window.
+//
+// Fail-safe (design review H1). The oscillator watchdog: a flop set by every raw OSC edge, seen by
+// the reference side through two flops and cleared for one reference period after each sighting;
+// 10 reference edges in a row without a sighting (no OSC edge for 9 to 12 reference periods; the
+// slowest healthy oscillator, 8 kHz, is sighted at least every 7) end the conversion with ERR,
+// from the take to DONE. The reference watchdog: a 4-bit Gray tick of the reference, read on the
+// raw OSC through two flops; 256 P raw OSC edges with no change set rdead_q, which raises ERR at
+// once (the reference domain cannot move; BUSY stays high until the reference is back). It runs
+// from the receipt, so it also ends a request waiting for the wake. When the reference is back,
+// its domain sees rdead_q, ends the conversion (BUSY falls) with ERR and drops any request received
+// meanwhile. Counters that would saturate end in ERR.
+//
+// Outputs. HOLD, BUSY, DONE and N_REF are reference-domain registers; N_OSC is the oscillator
+// counter, frozen before DONE rises and held while DONE is high; ERR is the OR of two registers
+// (err_q, and rdead_q for a missing reference). A reader on another clock synchronises DONE alone,
+// then reads N_OSC and N_REF.
+//
+// Each signal that crosses between the clock domains is marked "crossing" where it is made.
 `timescale 1ns / 1ps
 
 module jts_fdc (
   input  logic        clk_ref,   // 32.768 kHz reference
   input  logic        rst_n,     // asynchronous reset, active low
-  input  logic        en,        // 1: analog powered; 0: converter idle, oscillator domain cleared
+  input  logic        en,        // 1: analog powered; 0: converter cleared, requests cancelled
   input  logic        start,     // rising edge requests one conversion
   input  logic [1:0]  trim_p,    // prescaler P = 2^trim_p
   input  logic [3:0]  trim_m,    // window M = {1, 1.5}[trim_m[0]] * 2^(3 + trim_m[3:1])
@@ -46,36 +84,30 @@ module jts_fdc (
 
   `include "jts_fdc_lut.svh"
 
-  localparam logic [15:0] CNT_MAX   = 16'hFFFF;
-  localparam int          HOLD_EDGE = 4;   // HOLD rises on this clk_ref edge after EN
-  localparam int          TAKE_EDGE = 34;  // START taken from this edge on (>= 33 periods)
-  localparam int          OWD_REF   = 64;  // oscillator watchdog: reference cycles with no OSC edge
-  localparam int          RWD_P     = 256; // reference watchdog: prescaled cycles with no reference edge
+  localparam int HOLD_EDGE = 4;    // HOLD rises on this reference edge after EN
+  localparam int TAKE_EDGE = 34;   // a request is taken from this edge on (>= 33 periods)
+  localparam int OWD_LIM   = 10;   // oscillator watchdog: reference edges in a row with no OSC edge
+  localparam int RWD_P     = 256;  // reference watchdog: prescaled cycles with no reference edge
 
-  function automatic logic [15:0] gray(input logic [15:0] b);
+  // The next code of a 4-bit Gray count.
+  function automatic logic [3:0] gray_inc(input logic [3:0] g);
+    logic [3:0] b;
+    b[3] = g[3];
+    for (int i = 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    b = b + 4'd1;
     return b ^ (b >> 1);
   endfunction
 
-  function automatic logic [15:0] ungray(input logic [15:0] g);
-    logic [15:0] b;
-    b[15] = g[15];
-    for (int i = 14; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-    return b;
-  endfunction
-
-  function automatic logic [15:0] sat_inc(input logic [15:0] c);
-    return (c == CNT_MAX) ? c : c + 16'd1;
-  endfunction
-
   // ---------------------------------------------------------------------------------------
-  // Reference domain reset: RST_N low or EN low clears it at once; release on clk_ref.
+  // Resets. RST_N low or EN low clears the reference domain at once; release on clk_ref.
   // ---------------------------------------------------------------------------------------
-  logic       arst_n;
+  logic       arst_n, rrst_n;
   logic [1:0] rrst_q;
-  logic       rrst_n;
 
-  assign arst_n = rst_n & en;             // crossing: asynchronous assertion, release through
-                                          // the two-flop reset synchroniser rrst_q on clk_ref
+  // crossing: asynchronous clear, released through rrst_q. always_comb (not assign) so that a
+  // clear held from time zero reaches the flops below as an event in RTL simulation (it runs once
+  // after every process has started).
+  always_comb arst_n = rst_n & en;
 
   always_ff @(posedge clk_ref or negedge arst_n)
     if (!arst_n) rrst_q <= 2'b00;
@@ -84,431 +116,356 @@ module jts_fdc (
   assign rrst_n = rrst_q[1];
 
   // ---------------------------------------------------------------------------------------
-  // START: a rising edge sets req_q; the reference domain clears it after the take.
+  // START: a two-bit Gray count of its rising edges (00 01 11 10), cleared by RST_N or EN low.
   // ---------------------------------------------------------------------------------------
-  logic req_q, req_clr_q, req_rst_n;
-  logic [1:0] req_s;
+  logic [1:0] sreq_q;
 
-  assign req_rst_n = rst_n & ~req_clr_q;    // EN low keeps a request: it waits for the wake
-  // crossing START -> ref: req_q through the two-flop synchroniser req_s; four-phase clear: the
-  // ref domain holds req_clr_q until it sees req_s low
-
-  // A rising START is recorded also while EN is low (taken after the wake), not while RST_N is
-  // low nor in the two to three reference cycles after a take (req_clr_q high).
-  always_ff @(posedge start or negedge req_rst_n)
-    if (!req_rst_n) req_q <= 1'b0;
-    else            req_q <= 1'b1;
+  always_ff @(posedge start or negedge arst_n)
+    if (!arst_n) sreq_q <= 2'b00;
+    else         sreq_q <= {sreq_q[0], ~sreq_q[1]};
 
   // ---------------------------------------------------------------------------------------
-  // Signals of the other domains seen from the reference side (declared here, driven below).
+  // Signals of the oscillator domains (declared here, driven below).
   // ---------------------------------------------------------------------------------------
-  logic        osc_clr_q;                 // ref flop: 1 clears the oscillator domain
-  logic        aclr_q;                    // ref flop: 1 clears the OSC edge flag alive_q
-  logic        wclr_q;                    // ref flop: 1 clears the reference watchdog's domain
-  logic [1:0]  trim_p_q;
-  logic [3:0]  trim_m_q;
-  logic [15:0] cnt_r, cnt_r_g;            // reference counter, binary and Gray
-  logic [3:0]  tick_q, tick_g, tick_nx;   // free-running reference tick count, binary and Gray
-  logic        started_o, refreq_o, asap_o, odone_o, oerr_o;
-  logic        oend_q;                    // ref flop: 1 moves the window to oscillator edges
-  logic        alive_q, ref_dead_q;
-  logic [15:0] cnt_o_g;
-  logic [JTS_LUT_STOP_W-1:0] stop_q;
-  logic [15:0] cnt_o, n_ref_o;            // cnt_o is N_OSC once the oscillator side ends
+  logic        win_o, est_o, rch_o, alive_q, rdead_q;
+  logic [15:0] cnt_o;
 
   // ---------------------------------------------------------------------------------------
-  // Reference domain (clk_ref): wake sequencer, handshake, reference counter, oscillator
-  // watchdog, outputs
+  // Reference domain (clk_ref)
   // ---------------------------------------------------------------------------------------
-  typedef enum logic [1:0] {R_IDLE, R_ARM, R_RUN} rstate_t;
-  rstate_t     rstate;
-  logic [5:0]  wake_cnt;                  // clk_ref edges since EN rose (saturates at 63)
+  typedef enum logic [2:0] {S_IDLE, S_WAIT, S_RUN, S_CLOSE, S_LOAD} state_t;
+  state_t      st;
+  logic [5:0]  wake_cnt;               // reference edges since EN rose (saturates at 63)
   logic        hold_q, busy_q, done_q, err_q;
-  logic [1:0]  started_s, refreq_s, odone_s, oerr_s, alive_s, rdead_s;
-  logic [15:0] fo_s1, fo_s2;
-  logic [15:0] fo_bin;
-  logic        r_started;
-  logic [15:0] r0, fo0;
-  logic [15:0] n_osc_q, n_ref_q;
-  logic [15:0] cnt_r_nx, r_len;
-  logic [6:0]  owd_q;                     // reference cycles since the last OSC edge was seen
-  logic        flags_clear, take, new_req, osc_dead;
+  logic        osc_clr_q;              // 1: the prescaled oscillator domain held clear
+  logic        wclr_q;                 // 1: both watchdogs' raw-OSC flops held clear
+  logic [1:0]  ack_q;                  // the START count last received
+  logic [1:0]  rq_s0, rq_s1;           // crossing start -> ref: Gray count, two flops
+  logic [1:0]  trim_p_q;               // no reset: loaded at each receipt
+  logic [3:0]  trim_m_q;
+  logic [15:0] cnt_r;
+  logic signed [9:0] e_q;              // O - F
+  logic        win_r;                  // the window on reference edges
+  logic        dec_q, sure_q, go_q;
+  logic [3:0]  kp_q;                   // K's leading one (0: K < 2)
+  logic        kb_q;                   // the bit below it
+  logic [3:0]  tick_q;                 // free-running Gray tick, read by the reference watchdog
+  logic [3:0]  owd_q;                  // reference edges in a row with no OSC edge seen
+  // crossing osc -> ref: one-bit flags through two flops each; cleared while their domain is
+  logic [1:0]  wo_s, es_s, rc_s, dd_s;
+  logic [1:0]  al_s;                   // crossing osc -> ref: OSC edge flag alive_q, two flops
+  logic        aclr_q;                 // 1: clears alive_q (one reference period after a sighting)
 
-  assign fo_bin      = ungray(fo_s2);
-  assign cnt_r_nx    = sat_inc(cnt_r);
-  assign r_len       = cnt_r_nx - r0;
-  assign flags_clear = ~(started_s[1] | refreq_s[1] | odone_s[1] | oerr_s[1] | rdead_s[1]);
-  assign new_req     = req_s[1] & ~req_clr_q;
-  assign take        = (rstate == R_IDLE) && (wake_cnt >= 6'(TAKE_EDGE - 1)) && new_req
-                       && flags_clear;
-  assign osc_dead    = (owd_q == 7'(OWD_REF - 1)) && !alive_s[1];
-  assign tick_nx     = tick_q + 4'd1;
+  logic        new_req, take, osc_edge, owd_trip, named_ref, err_now;
+  logic [15:0] m_len, cnt_r_nx;
+  logic signed [16:0] o_cnt;           // O = F + e_q
+  logic [3:0]  kp_nx;
+  logic        kb_nx;
+
+  logic [JTS_LUT_W-1:0]      lut;
+  logic                      lut_valid, lut_on_ref;
+  logic [JTS_LUT_STOP_W-1:0] lut_stop;
+  logic signed [6:0]         k_g;
+
+  assign new_req  = (rq_s1 != ack_q);
+  assign take     = (wake_cnt >= 6'(TAKE_EDGE - 1));
+  assign osc_edge = al_s[1] && !aclr_q;   // an OSC edge since the last sighting
+  assign owd_trip = !osc_edge && (owd_q == 4'(OWD_LIM - 1));
+  assign cnt_r_nx = (cnt_r == 16'hFFFF) ? cnt_r : cnt_r + 16'd1;
+  assign o_cnt    = $signed({1'b0, cnt_r}) + 17'(e_q);
+  // M = {2, 3}[h] << (2 + TRIM_M[3:1]): 8 .. 1536
+  assign m_len    = (trim_m_q[0] ? 16'd3 : 16'd2) << (4'd2 + {1'b0, trim_m_q[3:1]});
+
+  // K's leading one and the bit below it, from F when the estimation's end is seen.
+  always_comb begin
+    kp_nx = 4'd0;
+    for (int i = 1; i < 16; i++)
+      if (cnt_r[i]) kp_nx = 4'(i);
+    kb_nx = (kp_nx != 4'd0) ? cnt_r[kp_nx - 4'd1] : 1'b0;
+  end
+
+  // The table's entry: index {TRIM_P, g, h, b} (design review F4), g = p - 3 - TRIM_M[3:1].
+  assign k_g        = $signed({3'b000, kp_q}) - $signed({4'b0000, trim_m_q[3:1]}) - 7'sd3;
+  assign lut        = jts_fdc_lut(trim_p_q, k_g, trim_m_q[0], kb_q);
+  assign lut_valid  = lut[JTS_LUT_W-1] && (kp_q != 4'd0);
+  assign lut_on_ref = lut[JTS_LUT_W-2];
+  assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
+  assign named_ref  = dec_q && lut_valid && lut_on_ref;
+
+  // Faults that end a running conversion with ERR (from the take on): no OSC edge, a counter
+  // at its end, K < 2 or an invalid entry, the reference watchdog's flag seen.
+  assign err_now = owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512
+                   || (dec_q && !lut_valid);
+
+  always_ff @(posedge clk_ref) begin
+    // Synchronisers of the oscillator domains' flags: cleared (synchronously) while their
+    // domain is held clear, so that no old value is read after a release.
+    wo_s <= osc_clr_q ? 2'b00 : {wo_s[0], win_o};
+    es_s <= osc_clr_q ? 2'b00 : {es_s[0], est_o};
+    rc_s <= osc_clr_q ? 2'b00 : {rc_s[0], rch_o};
+    al_s <= wclr_q    ? 2'b00 : {al_s[0], alive_q};
+    aclr_q <= wclr_q | osc_edge;      // crossing ref -> osc: clears alive_q asynchronously
+    dd_s <= wclr_q    ? 2'b00 : {dd_s[0], rdead_q};
+    rq_s0 <= sreq_q;
+    rq_s1 <= rq_s0;
+  end
 
   always_ff @(posedge clk_ref or negedge rrst_n)
     if (!rrst_n) begin
-      req_s     <= '0;
-      started_s <= '0;
-      refreq_s  <= '0;
-      odone_s   <= '0;
-      oerr_s    <= '0;
-      alive_s   <= '0;
-      rdead_s   <= '0;
-      fo_s1     <= '0;
-      fo_s2     <= '0;
-    end else begin
-      req_s     <= {req_s[0], req_q};
-      started_s <= {started_s[0], started_o};  // crossing osc -> ref: flags, two flops each;
-                                               // stop_q, asap_o, cnt_o, n_ref_o are held stable
-                                               // before their flag rises, until the domain is
-                                               // cleared
-      refreq_s  <= {refreq_s[0], refreq_o};
-      odone_s   <= {odone_s[0], odone_o};
-      oerr_s    <= {oerr_s[0], oerr_o};
-      alive_s   <= {alive_s[0], alive_q};      // crossing osc -> ref: OSC edge flag, two flops
-      rdead_s   <= {rdead_s[0], ref_dead_q};   // crossing osc -> ref: watchdog flag, two flops
-      fo_s1     <= cnt_o_g;                // crossing osc -> ref: Gray count, two flops
-      fo_s2     <= fo_s1;
-    end
-
-  always_ff @(posedge clk_ref or negedge rrst_n)
-    if (!rrst_n) begin
-      rstate    <= R_IDLE;
+      st        <= S_IDLE;
       wake_cnt  <= 6'd2;                  // the reset synchroniser took edges 1 and 2
       hold_q    <= 1'b0;
       busy_q    <= 1'b0;
       done_q    <= 1'b0;
       err_q     <= 1'b0;
       osc_clr_q <= 1'b1;
-      aclr_q    <= 1'b1;
       wclr_q    <= 1'b1;
-      oend_q    <= 1'b0;
-      req_clr_q <= 1'b0;
-      trim_p_q  <= '0;
-      trim_m_q  <= '0;
+      ack_q     <= 2'b00;
       cnt_r     <= '0;
-      cnt_r_g   <= '0;
+      e_q       <= '0;
+      win_r     <= 1'b0;
+      dec_q     <= 1'b0;
+      sure_q    <= 1'b0;
+      go_q      <= 1'b0;
+      kp_q      <= '0;
+      kb_q      <= 1'b0;
       tick_q    <= '0;
-      tick_g    <= '0;
       owd_q     <= '0;
-      r_started <= 1'b0;
-      r0        <= '0;
-      fo0       <= '0;
-      n_osc_q   <= '0;
-      n_ref_q   <= '0;
     end else begin
       if (wake_cnt != 6'h3F) wake_cnt <= wake_cnt + 6'd1;
       if (wake_cnt + 6'd1 >= 6'(HOLD_EDGE)) hold_q <= 1'b1;
-      if (req_clr_q && !req_s[1]) req_clr_q <= 1'b0;
-      tick_q <= tick_nx;                   // seen by the reference watchdog (Gray, tick_g)
-      tick_g <= tick_nx ^ (tick_nx >> 1);
+      if (!wclr_q) tick_q <= gray_inc(tick_q);
+      // Both windows' counts: F on the follower's copy of win_o, O - F in e_q.
+      if (st == S_RUN || st == S_CLOSE) begin
+        if (wo_s[1]) cnt_r <= cnt_r_nx;
+        if (win_r && !wo_s[1])      e_q <= e_q + 10'sd1;
+        else if (!win_r && wo_s[1]) e_q <= e_q - 10'sd1;
+      end
+      owd_q <= (osc_edge || st == S_IDLE || st == S_WAIT) ? 4'd0 : owd_q + 4'd1;
 
-      case (rstate)
-        R_IDLE: begin
-          osc_clr_q <= 1'b1;
-          aclr_q    <= 1'b1;
+      if (dd_s[1] && st != S_IDLE) begin
+        // The reference was missing (its watchdog tripped): ERR, and any request received
+        // meanwhile is dropped.
+        ack_q     <= rq_s1;
+        err_q     <= 1'b1;
+        busy_q    <= 1'b0;
+        osc_clr_q <= 1'b1;
           wclr_q    <= 1'b1;
-          oend_q    <= 1'b0;
-          if (take) begin                  // the oscillator domain is held clear here
-            trim_p_q  <= trim_p;             // crossing ref -> osc: quasi-static, settled one
-            trim_m_q  <= trim_m;             // reference cycle before osc_clr_q falls, and two
-                                             // OSC edges before the watchdog domain runs
-            busy_q    <= 1'b1;
-            done_q    <= 1'b0;
-            err_q     <= 1'b0;
-            n_osc_q   <= '0;
-            n_ref_q   <= '0;
-            req_clr_q <= 1'b1;
-            cnt_r     <= '0;
-            cnt_r_g   <= '0;
-            r_started <= 1'b0;
-            owd_q     <= '0;               // both watchdogs run from the take
-            wclr_q    <= 1'b0;
-            rstate    <= R_ARM;
-          end
-        end
-
-        R_ARM: begin                     // trims settled: release the oscillator domain
-          osc_clr_q <= 1'b0;
-          aclr_q    <= alive_s[1];
-          owd_q     <= alive_s[1] ? 7'd0 : owd_q + 7'd1;
-          cnt_r     <= cnt_r_nx;
-          cnt_r_g   <= gray(cnt_r_nx);
-          rstate    <= R_RUN;
-        end
-
-        R_RUN: begin
-          cnt_r   <= cnt_r_nx;
-          cnt_r_g <= gray(cnt_r_nx);
-          // Oscillator watchdog: alive_q is set by any OSC edge; once seen here it is cleared
-          // (aclr_q held until the synchroniser shows it low: four-phase), so a sighting comes
-          // at least every OSC period plus about four reference cycles on a running OSC.
-          aclr_q  <= alive_s[1];
-          owd_q   <= alive_s[1] ? 7'd0 : owd_q + 7'd1;
-          if (!r_started && started_s[1]) begin
-            r_started <= 1'b1;           // reference-side window opens on this edge
-            r0        <= cnt_r_nx;
-            fo0       <= fo_bin;
-          end
-          if (new_req) begin             // a new START: abort, then take it from R_IDLE
-            osc_clr_q <= 1'b1;
-            aclr_q    <= 1'b1;
-            wclr_q    <= 1'b1;
-            busy_q    <= 1'b0;
-            rstate    <= R_IDLE;
-          end else if (oerr_s[1] || rdead_s[1] || osc_dead || cnt_r == CNT_MAX) begin
-            err_q     <= 1'b1;           // K < 2, index outside the LUT, saturated counter,
-            busy_q    <= 1'b0;           // no OSC edge for 64 reference cycles, or (the
-            osc_clr_q <= 1'b1;           // reference back) the reference watchdog tripped
-            aclr_q    <= 1'b1;
-            wclr_q    <= 1'b1;
-            rstate    <= R_IDLE;
-          end else if (odone_s[1]) begin // window on oscillator edges: results from there
-            n_osc_q   <= cnt_o;
-            n_ref_q   <= n_ref_o;
-            done_q    <= 1'b1;
-            busy_q    <= 1'b0;
-            osc_clr_q <= 1'b1;
-            aclr_q    <= 1'b1;
-            wclr_q    <= 1'b1;
-            rstate    <= R_IDLE;
-          end else if (refreq_s[1] && r_started && !oend_q && (asap_o || r_len >= 16'(stop_q)))
-          begin                          // window on reference edges: its end
-            if (fo_bin != CNT_MAX && fo_bin - fo0 < r_len) begin
-              oend_q    <= 1'b1;         // the oscillator counted fewer: it is the slower
-            end else begin               // clock, so the window ends on its next edge instead
-              if (fo_bin == CNT_MAX)     // oscillator counter saturated: no result
-                err_q   <= 1'b1;
-              else begin
-                n_ref_q <= r_len;
-                n_osc_q <= fo_bin - fo0;
-                done_q  <= 1'b1;
-              end
-              busy_q    <= 1'b0;
-              osc_clr_q <= 1'b1;
-              aclr_q    <= 1'b1;
-              wclr_q    <= 1'b1;
-              rstate    <= R_IDLE;
+        win_r     <= 1'b0;
+        cnt_r     <= '0;
+        st        <= S_IDLE;
+      end else if (new_req) begin
+        // Receipt: latch the trim words, BUSY up, DONE and ERR down, the oscillator domain
+        // cleared (a conversion under way is aborted); the watchdogs restart.
+        ack_q     <= rq_s1;
+        trim_p_q  <= trim_p;             // crossing pins -> osc: the domain is held clear from
+        trim_m_q  <= trim_m;             // this edge until the take, one edge later at least
+        busy_q    <= 1'b1;
+        done_q    <= 1'b0;
+        err_q     <= 1'b0;
+        osc_clr_q <= 1'b1;
+          wclr_q    <= 1'b1;
+        win_r     <= 1'b0;
+        st        <= S_WAIT;
+      end else
+        case (st)
+          S_WAIT: begin                  // received; the watchdogs run, the wake may not be over
+            wclr_q <= 1'b0;
+            if (take) begin              // the take: release the oscillator domain and open
+              osc_clr_q <= 1'b0;         // win_r on this edge (r0); the oscillator side's two
+              win_r     <= 1'b1;         // flops follow it from the release
+              cnt_r     <= '0;
+              e_q       <= '0;
+              dec_q     <= 1'b0;
+              sure_q    <= 1'b0;
+              go_q      <= 1'b0;
+              st        <= S_RUN;
             end
           end
-        end
 
-        default: rstate <= R_IDLE;
-      endcase
+          S_RUN:
+            if (err_now || (!dec_q && es_s[1] && kp_nx == 4'd0)) begin
+              err_q     <= 1'b1;
+              busy_q    <= 1'b0;
+              osc_clr_q <= 1'b1;
+                      wclr_q    <= 1'b1;
+              win_r     <= 1'b0;
+              cnt_r     <= '0;
+              st        <= S_IDLE;
+            end else if (!dec_q) begin
+              if (es_s[1]) begin         // the estimation's end seen: F is K
+                kp_q   <= kp_nx;
+                kb_q   <= kb_nx;
+                sure_q <= (cnt_r >= m_len + 16'd2);
+                dec_q  <= 1'b1;
+              end
+            end else if (named_ref) begin
+              if (o_cnt + 17'sd1 >= $signed({7'b0, lut_stop})) begin
+                win_r <= 1'b0;           // W_r ends on this edge with O = the stop count
+                st    <= S_CLOSE;
+              end
+            end else begin               // entry on the oscillator
+              go_q <= 1'b1;              // crossing ref -> osc: lut_stop and sure_q are settled
+                                         // one reference edge before go_q rises
+              if (go_q && sure_q && !wo_s[1]) begin
+                // W_o closed itself and the counts are frozen (cnt_r last moved on the edge
+                // before): W_o's pair, DONE now; cnt_o crossing osc -> ref, held stable since.
+                win_r     <= 1'b0;
+                busy_q    <= 1'b0;
+                          wclr_q    <= 1'b1;
+                st        <= S_IDLE;
+                if (cnt_o == 16'hFFFF) begin
+                  err_q     <= 1'b1;
+                  osc_clr_q <= 1'b1;
+                  cnt_r     <= '0;
+                end else
+                  done_q    <= 1'b1;
+              end else if (go_q && !sure_q && rc_s[1]) begin
+                win_r <= 1'b0;
+                st    <= S_CLOSE;
+              end
+            end
+
+          S_CLOSE:                       // win_r is low: wait until the copy of win_o is too
+            if (owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512) begin
+              err_q     <= 1'b1;
+              busy_q    <= 1'b0;
+              osc_clr_q <= 1'b1;
+                      wclr_q    <= 1'b1;
+              cnt_r     <= '0;
+              st        <= S_IDLE;
+            end else if (!wo_s[1]) begin
+              // Both counters frozen; cnt_o crossing osc -> ref: held stable since win_o fell,
+              // two reference edges ago at least.
+              if (cnt_o == 16'hFFFF) begin
+                err_q     <= 1'b1;
+                busy_q    <= 1'b0;
+                osc_clr_q <= 1'b1;
+                          wclr_q    <= 1'b1;
+                cnt_r     <= '0;
+                st        <= S_IDLE;
+              end else begin
+                if (o_cnt <= $signed({1'b0, cnt_o}))
+                  cnt_r <= o_cnt[15:0];  // W_r's pair: the reference is the slower clock
+                st <= S_LOAD;
+              end
+            end
+
+          S_LOAD: begin                  // N_REF changed on the last edge at the latest
+            done_q <= 1'b1;
+            busy_q <= 1'b0;
+            wclr_q <= 1'b1;
+            st     <= S_IDLE;
+          end
+
+          default: st <= S_IDLE;         // S_IDLE
+        endcase
     end
 
-  // A missing reference: the reference domain cannot move, so the watchdog's flag ends BUSY
-  // and raises ERR directly (and keeps ERR high while the reference is missing, a START raised
-  // meanwhile included); once the reference is back, the reference domain sees the flag, sets
-  // err_q (or aborts for a pending START and takes it) and clears the watchdog's domain.
-  // crossing osc -> pins: ref_dead_q reaches BUSY and ERR directly (it rises only during a
-  // conversion, and falls when the reference domain ends it or EN or RST_N falls).
   assign hold  = hold_q;
-  assign busy  = busy_q & ~ref_dead_q;
-  assign done  = done_q & ~req_q;           // a rising START clears DONE and ERR at once
-  assign err   = (err_q & ~req_q) | ref_dead_q;
-  assign n_osc = n_osc_q;
-  assign n_ref = n_ref_q;
+  assign busy  = busy_q;
+  assign done  = done_q;
+  assign err   = err_q | rdead_q;
+  assign n_osc = cnt_o;
+  assign n_ref = cnt_r;
 
   // ---------------------------------------------------------------------------------------
-  // Oscillator watchdog's edge flag, on the raw OSC: set by any rising OSC edge, cleared from
-  // the reference side. crossing ref -> osc: aclr_q clears it asynchronously; its release near
-  // an OSC edge may leave alive_q either way, which the two flops of alive_s resolve.
+  // Raw OSC: the oscillator watchdog's edge flag (crossing ref -> osc: aclr_q clears it
+  // asynchronously; a release near an OSC edge may leave it either way, which al_s resolves), and
+  // the reference watchdog (crossing ref -> osc: wclr_q clears it asynchronously; release through
+  // two flops).
   // ---------------------------------------------------------------------------------------
   always_ff @(posedge osc or posedge aclr_q)
     if (aclr_q) alive_q <= 1'b0;
     else        alive_q <= 1'b1;
 
-  // ---------------------------------------------------------------------------------------
-  // Reference watchdog, on the raw OSC (it runs from the take, while the prescaled domain is
-  // still held clear, and needs no prescaler): the reference tick count in Gray code changes on
-  // every reference edge; 256 P OSC edges (256 prescaled cycles) without a change set
-  // ref_dead_q. The 4-bit tick count cannot alias while fewer than 16 reference edges fall
-  // between two OSC edges (OSC above 2.05 kHz; the oscillator watchdog ends slower ones).
-  // ---------------------------------------------------------------------------------------
   logic [1:0]  wrst_q;
   logic [3:0]  tk_s1, tk_s2, tk_s3;
-  logic [11:0] rwd_q;                     // OSC edges since the last reference tick was seen
-  logic [11:0] rwd_lim;
+  logic [10:0] rwd_q;                    // raw OSC edges since the last reference tick was seen
+  logic [10:0] rwd_lim;
 
-  // crossing ref -> osc: wclr_q clears the domain asynchronously; release through two flops on OSC
   always_ff @(posedge osc or posedge wclr_q)
     if (wclr_q) wrst_q <= 2'b00;
     else        wrst_q <= {wrst_q[0], 1'b1};
 
-  // trim_p_q is settled before wclr_q falls' release reaches wrst_q[1] (quasi-static)
-  assign rwd_lim = (12'(RWD_P) << trim_p_q) - 12'd1;
+  // trim_p_q is settled (quasi-static) before wclr_q's release reaches wrst_q[1]
+  assign rwd_lim = (11'(RWD_P) << trim_p_q) - 11'd1;
 
+  // The 4-bit tick changes on every reference edge, so it cannot alias while fewer than 16
+  // reference edges fall between two OSC edges (the oscillator watchdog ends slower ones).
   always_ff @(posedge osc or negedge wrst_q[1])
     if (!wrst_q[1]) begin
-      tk_s1      <= '0;
-      tk_s2      <= '0;
-      tk_s3      <= '0;
-      rwd_q      <= '0;
-      ref_dead_q <= 1'b0;
+      tk_s1   <= '0;
+      tk_s2   <= '0;
+      tk_s3   <= '0;
+      rwd_q   <= '0;
+      rdead_q <= 1'b0;
     end else begin
-      tk_s1 <= tick_g;                     // crossing ref -> osc: Gray tick count, two flops
+      tk_s1 <= tick_q;                   // crossing ref -> osc: Gray tick, two flops
       tk_s2 <= tk_s1;
-      tk_s3 <= tk_s2;                      // the previous sample
-      if (tk_s2 != tk_s3)        rwd_q      <= '0;
-      else if (rwd_q != rwd_lim) rwd_q      <= rwd_q + 12'd1;
-      else                       ref_dead_q <= 1'b1;
+      tk_s3 <= tk_s2;                    // the previous sample
+      if (tk_s2 != tk_s3)        rwd_q   <= '0;
+      else if (rwd_q != rwd_lim) rwd_q   <= rwd_q + 11'd1;
+      else                       rdead_q <= 1'b1;
     end
 
   // ---------------------------------------------------------------------------------------
-  // Prescaler on osc, cleared with the oscillator domain.
+  // Prescaler on the raw OSC: it runs while the ring runs (HOLD high), so that clk_p is a
+  // steady OSC / P from the first edge of every window; HOLD low (the wake, EN low) clears it.
   // ---------------------------------------------------------------------------------------
   logic [1:0] prst_q;
   logic [2:0] div_q;
   logic [3:0] clk_taps;
   logic       clk_p;
 
-  // crossing ref -> osc: osc_clr_q clears the domain asynchronously; release through two flops
-  // on osc (prst_q, the prescaler) and two on clk_p (orst_q, the rest)
-  always_ff @(posedge osc or posedge osc_clr_q)
-    if (osc_clr_q) prst_q <= 2'b00;
-    else           prst_q <= {prst_q[0], 1'b1};
+  // crossing ref -> osc: hold_q clears the prescaler asynchronously; release through prst_q
+  always_ff @(posedge osc or negedge hold_q)
+    if (!hold_q) prst_q <= 2'b00;
+    else         prst_q <= {prst_q[0], 1'b1};
 
   always_ff @(posedge osc or negedge prst_q[1])
     if (!prst_q[1]) div_q <= 3'd0;
     else            div_q <= div_q + 3'd1;
 
-  // Clock select: trim_p_q only changes while the domain is cleared (div_q = 0).
+  // Clock select: trim_p_q changes only at a receipt, where the domain is cleared.
   assign clk_taps = {div_q, osc};        // osc, osc/2, osc/4, osc/8
   assign clk_p    = clk_taps[trim_p_q];
 
   // ---------------------------------------------------------------------------------------
-  // Oscillator domain (clk_p = osc / P): oscillator counter, estimation window, LUT
+  // Prescaled oscillator domain (clk_p = OSC / P), cleared by osc_clr_q. Its counter and flags
+  // hold after a conversion until the next receipt (N_OSC).
   // ---------------------------------------------------------------------------------------
-  logic [1:0]  orst_q;
-  logic        orst_n;
-  logic [15:0] fr_s1, fr_s2, fr_bin;
-  typedef enum logic [2:0] {O_OPEN, O_EST, O_RUNO, O_RUNR, O_END} ostate_t;
-  ostate_t     ostate;
-  logic [15:0] cnt_o_nx, fr0, k, m_len;
-  logic [3:0]  k_p;
-  logic        k_b;
-  logic signed [6:0] k_g;
-  logic [JTS_LUT_W-1:0] lut;
-  logic        lut_valid, lut_on_ref;
-  logic [JTS_LUT_STOP_W-1:0] lut_stop;
-  logic [1:0]  oend_s;
-  logic [15:0] nref_nx;
-  logic        o_end;
+  logic        g_s0, closed_o;
+  logic [1:0]  go_s;
+  logic [15:0] cnt_o_nx;
+  logic        self_end;
 
+  assign cnt_o_nx = (cnt_o == 16'hFFFF) ? cnt_o : cnt_o + 16'd1;
+  // W_o closes itself on this edge: the oscillator surely the slower, its stop count reached.
+  assign self_end = win_o && go_s[1] && sure_q && (cnt_o_nx >= 16'(lut_stop));
+
+  // crossing ref -> osc: osc_clr_q clears the domain asynchronously. Its release needs no
+  // synchroniser: at release every flop here but g_s0 has its D input at its cleared value, and
+  // g_s0 is win_r's synchroniser, which rises on the release's edge.
   always_ff @(posedge clk_p or posedge osc_clr_q)
-    if (osc_clr_q) orst_q <= 2'b00;
-    else           orst_q <= {orst_q[0], 1'b1};
-
-  assign orst_n = orst_q[1];
-
-  // crossing ref -> osc: the reference counter in Gray code, two flops; no reset: it is clocked
-  // twice (by the release synchroniser's edges) before the first oscillator-domain edge reads it.
-  always_ff @(posedge clk_p) begin
-    fr_s1 <= cnt_r_g;
-    fr_s2 <= fr_s1;
-  end
-
-  assign fr_bin   = ungray(fr_s2);
-  assign k        = fr_bin - fr0;       // K when the estimation window ends
-  assign cnt_o_nx = sat_inc(cnt_o);
-  // M = {2, 3}[h] << (2 + TRIM_M[3:1]): 8 .. 1536
-  assign m_len    = (trim_m_q[0] ? 16'd3 : 16'd2) << (4'd2 + {1'b0, trim_m_q[3:1]});
-
-  // K's leading one p (0 when K < 2), the bit below it, and g = p - 3 - TRIM_M[3:1]: the LUT's
-  // index with TRIM_P and h = TRIM_M[0] (design review F4).
-  always_comb begin
-    k_p = 4'd0;
-    for (int i = 1; i < 16; i++)
-      if (k[i]) k_p = 4'(i);
-    k_b = (k_p != 4'd0) ? k[k_p - 4'd1] : 1'b0;
-  end
-
-  assign k_g = $signed({3'b000, k_p}) - $signed({4'b0000, trim_m_q[3:1]}) - 7'sd3;
-
-  assign lut        = jts_fdc_lut(trim_p_q, k_g, trim_m_q[0], k_b);
-  assign lut_valid  = lut[JTS_LUT_W-1] && (k_p != 4'd0);
-  assign lut_on_ref = lut[JTS_LUT_W-2];
-  assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
-
-  // crossing ref -> osc: oend_q through two flops on clk_p
-  always_ff @(posedge clk_p or negedge orst_n)
-    if (!orst_n) oend_s <= 2'b00;
-    else         oend_s <= {oend_s[0], oend_q};
-
-  // The window on oscillator edges ends on this edge: at the estimation's last edge if the entry
-  // names the oscillator and its stop count is already reached, else when cnt_o reaches it, or
-  // (O_RUNR) on the first edge after the reference side handed the window over.
-  assign o_end = (ostate == O_EST)  ? ((cnt_o_nx == m_len) && lut_valid && !lut_on_ref
-                                        && (cnt_o_nx >= 16'(lut_stop)))
-               : (ostate == O_RUNO) ? (cnt_o_nx >= 16'(stop_q))
-               : (ostate == O_RUNR) ? oend_s[1]
-               : 1'b0;
-
-  assign nref_nx = fr_bin - fr0;          // reference cycles in the oscillator-side window
-
-  always_ff @(posedge clk_p or negedge orst_n)
-    if (!orst_n) begin
-      ostate    <= O_OPEN;
-      started_o <= 1'b0;
-      refreq_o  <= 1'b0;
-      asap_o    <= 1'b0;
-      odone_o   <= 1'b0;
-      oerr_o    <= 1'b0;
-      cnt_o     <= '0;
-      cnt_o_g   <= '0;
-      fr0       <= '0;
-      stop_q    <= '0;
-      n_ref_o   <= '0;
+    if (osc_clr_q) begin
+      g_s0     <= 1'b0;
+      win_o    <= 1'b0;
+      closed_o <= 1'b0;
+      go_s     <= 2'b00;
+      cnt_o    <= '0;
+      est_o    <= 1'b0;
+      rch_o    <= 1'b0;
     end else begin
-      if (ostate == O_EST || ostate == O_RUNO || ostate == O_RUNR) begin
-        cnt_o   <= cnt_o_nx;             // N_OSC: frozen in O_END
-        cnt_o_g <= gray(cnt_o_nx);
+      g_s0  <= win_r;                    // crossing ref -> osc: win_r, two flops (g_s0, win_o)
+      go_s  <= {go_s[0], go_q};          // crossing ref -> osc: go_q, two flops
+      win_o <= g_s0 && !closed_o && !self_end;
+      if (self_end) closed_o <= 1'b1;
+      if (win_o) begin
+        cnt_o <= cnt_o_nx;
+        if (cnt_o_nx >= m_len) est_o <= 1'b1;   // crossing ref -> osc: m_len from trim_m_q
+        if (go_s[1] && !sure_q && cnt_o_nx >= 16'(lut_stop)) rch_o <= 1'b1;
       end
-      if (ostate == O_EST && cnt_o_nx == m_len)
-        stop_q <= lut_stop;              // K = k on this edge: the LUT decides
-
-      if (o_end) begin
-        if (fr_bin == CNT_MAX) begin     // reference counter saturated: no result
-          oerr_o   <= 1'b1;
-          ostate   <= O_END;
-        end else if (nref_nx >= cnt_o_nx || ostate == O_RUNR) begin
-          n_ref_o  <= nref_nx;           // the window on oscillator edges ends here
-          odone_o  <= 1'b1;
-          ostate   <= O_END;
-        end else begin                   // the reference counted fewer: it is the slower
-          refreq_o <= 1'b1;              // clock, so the window ends on its next edge instead
-          asap_o   <= 1'b1;              // (asap_o is settled before refreq_s is seen)
-          ostate   <= O_RUNR;
-        end
-      end else
-        case (ostate)
-          O_OPEN: begin                  // oscillator-side windows open on this edge
-            started_o <= 1'b1;
-            fr0       <= fr_bin;
-            ostate    <= O_EST;
-          end
-
-          O_EST:                         // estimation window: the first M prescaled cycles
-            if (cnt_o_nx == m_len) begin
-              if (!lut_valid) begin
-                oerr_o   <= 1'b1;
-                ostate   <= O_END;
-              end else if (lut_on_ref) begin
-                refreq_o <= 1'b1;        // stop_q is settled before refreq_s is seen
-                ostate   <= O_RUNR;
-              end else begin
-                ostate   <= O_RUNO;      // window on oscillator edges
-              end
-            end
-
-          O_RUNR:                        // window on reference edges: keep counting
-            if (cnt_o_nx == CNT_MAX) begin
-              oerr_o <= 1'b1;
-              ostate <= O_END;
-            end
-
-          default: ;                     // O_RUNO: counting; O_END: cnt_o and n_ref_o hold
-        endcase
     end
 
 endmodule
