@@ -13,7 +13,7 @@ JOBS ?= 4
 
 CORNERS_OUT := build/corners
 
-.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model model-fit lut resolution fdc fdc-sim fdc-bench datasheet test
+.PHONY: py-deps py-test-deps typ corners crossings mc lshift-mc layout layout-gds model model-fit lut resolution fdc fdc-sim fdc-bench flow datasheet test
 
 # The Python packages that the benches, the measurement package and its tests import (numpy; pytest
 # for make test), installed for $(PYTHON) where it lacks them, so that a fresh machine needs no
@@ -136,8 +136,10 @@ datasheet: py-deps $(FDC_VVP) $(CORE_GDS)
 # The converter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (bench flow): flow/run.sh
 # takes rtl/ as it stands through synthesis, floorplan, placement, clock tree and routing into an
 # empty build/flow/, then benches/flow.py prints the routed design's DRC and antenna violations,
-# the worst slack over the slow and fast corners, power and area (about 6 minutes on 2 cores).
-flow:
+# the worst slack over the slow and fast corners, unconstrained endpoints, area, leakage and the
+# energy of one conversion (about 12 minutes of wall time on 2 cores). Phony, like every target
+# named after a folder (flow/), or make finds it up to date and never runs it (design review H4).
+flow: py-deps
 	signoff sim $(CONFIG) flow
 
 # The converter's own proof: its bench and reset test, then its flow.
