@@ -33,7 +33,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(JTS_ROOT)/flow/post_cts.tcl
 
 # Floorplan: a small square core (the architecture, section Budgets: the converter within
-# 15,000 um2).
+# 12,000 um2 of cells).
 export CORE_UTILIZATION = 65
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
