@@ -1,5 +1,6 @@
 """flow: the converter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (bench flow of
-signoff/jalthermosc.toml, the rows flow_violations, flow_setup_slack and flow_hold_slack).
+signoff/jalthermosc.toml: the rows flow_violations, flow_setup_slack, flow_hold_slack and the
+project's flow_unconstrained_endpoints).
 
 Runs the flow afresh (flow/run.sh: an empty build/flow/, then synthesis of rtl/ as it stands,
 floorplan, placement, clock tree, routing and the final report), then judges its routed design:
@@ -10,7 +11,15 @@ floorplan, placement, clock tree, routing and the final report), then judges its
   OpenSTA session of its own (flow/sta.tcl: the corner's Liberty alone, the routed nets extracted
   afresh with the kit's OpenRCX rules, max at slow and min at fast, the SDC flow/jts_fdc.sdc with
   its 5 % derate, clocks propagated). Setup takes setup, recovery and output checks; hold takes
-  hold, removal and output checks.
+  hold, removal and output checks;
+- unconstrained_endpoints: OpenSTA's count of endpoints with no timing check (check_setup's
+  unconstrained endpoints, flow/checks.tcl), the larger of the two corners;
+- in the same sessions, each a failure of the bench when not clean: check_setup's other checks
+  (unclocked registers, missing port delays, loops, generated clocks), registers with more than
+  one clock other than the prescaled domain behind its tap mux, path ends between unrelated
+  clocks that no set_max_delay bounds (crossing_paths_unbounded), and the bounds that the SDC
+  records for OpenSTA to measure (each crossing bus's skew and the tap mux's select delay):
+  bound_margin_ns is the least margin, bus_skew_max_ns the largest skew measured.
 Reported, not bound: power_uw (the flow's report_power, the larger of its two corners),
 area_um2 (the converter's own cells: the flow's standard-cell area, which counts the tap cells
 and not the fill, less the tap cells; tap_area_um2 beside it), utilisation_pct, and the run's wall
@@ -131,7 +140,9 @@ def corner_timing(corner, out):
                      "JTS_OUT": cdir})
     return figures(text, ["setup_slack_ns", "hold_slack_ns", "setup_endpoints_failing",
                           "hold_endpoints_failing", "electrical_violations",
-                          "check_setup_lines"],
+                          "check_setup_lines", "unconstrained_endpoints",
+                          "multiple_clock_outside_mux", "crossing_paths_unbounded",
+                          "bound_margin_ns", "bus_skew_max_ns"],
                    f"{cdir}/sta.log")
 
 
@@ -179,8 +190,17 @@ def main():
     timing = {c: corner_timing(c, out) for c in CORNERS}
     for c, t in timing.items():
         if t["check_setup_lines"]:
-            raise FlowError(f"{c}: check_setup finds unclocked registers, unconstrained "
-                            f"endpoints or other gaps ({out}/{c}/check_setup.rpt)")
+            raise FlowError(f"{c}: check_setup finds unclocked registers, missing port delays, "
+                            f"loops or generated-clock problems ({out}/{c}/check_setup.rpt)")
+        if t["multiple_clock_outside_mux"]:
+            raise FlowError(f"{c}: registers with more than one clock outside the tap mux's "
+                            f"domain ({out}/{c}/multiple_clock.rpt)")
+        if t["crossing_paths_unbounded"]:
+            raise FlowError(f"{c}: {t['crossing_paths_unbounded']:g} path ends between unrelated "
+                            f"clocks with no max delay of their own ({out}/{c}/crossings.rpt)")
+        if t["bound_margin_ns"] < 0:
+            raise FlowError(f"{c}: a bus skew or select delay over its bound "
+                            f"({out}/{c}/bounds.rpt)")
     power = flow_power()
     cells, taps, core, die = flow_area()
 
@@ -190,10 +210,15 @@ def main():
     emit("antenna_nets", ant_nets)
     emit("setup_slack_ns", min(t["setup_slack_ns"] for t in timing.values()))
     emit("hold_slack_ns", min(t["hold_slack_ns"] for t in timing.values()))
+    emit("unconstrained_endpoints", max(t["unconstrained_endpoints"] for t in timing.values()))
     for c, t in timing.items():
         emit(f"setup_slack_{c}_ns", t["setup_slack_ns"])
         emit(f"hold_slack_{c}_ns", t["hold_slack_ns"])
+        emit(f"unconstrained_endpoints_{c}", t["unconstrained_endpoints"])
         emit(f"electrical_violations_{c}", t["electrical_violations"])
+        emit(f"crossing_paths_unbounded_{c}", t["crossing_paths_unbounded"])
+    emit("bound_margin_ns", min(t["bound_margin_ns"] for t in timing.values()))
+    emit("bus_skew_max_ns", max(t["bus_skew_max_ns"] for t in timing.values()))
     emit("power_uw", max(power.values()) * 1e6)
     for c, p in power.items():
         emit(f"power_{c}_uw", p * 1e6)
