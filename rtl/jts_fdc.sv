@@ -156,7 +156,7 @@ module jts_fdc (
   logic [1:0]  al_s;                   // crossing osc -> ref: OSC edge flag alive_q, two flops
   logic        aclr_q;                 // 1: clears alive_q (one reference period after a sighting)
 
-  logic        new_req, take, osc_edge, owd_trip, named_ref, err_now;
+  logic        new_req, take, osc_edge, owd_trip, named_ref, fail, cnt_o_done;
   logic [15:0] m_len, cnt_r_nx;
   logic signed [16:0] o_cnt;           // O = F + e_q
   logic [3:0]  kp_nx;
@@ -192,10 +192,16 @@ module jts_fdc (
   assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
   assign named_ref  = dec_q && lut_valid && lut_on_ref;
 
-  // Faults that end a running conversion with ERR (from the take on): no OSC edge, a counter
-  // at its end, K < 2 or an invalid entry, the reference watchdog's flag seen.
-  assign err_now = owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512
-                   || (dec_q && !lut_valid);
+  // Faults that end a running conversion with ERR: no OSC edge for OWD_LIM reference edges, a
+  // counter at its end (the reference counter, e_q, or the oscillator counter when it is read),
+  // K < 2, an invalid entry. crossing osc -> ref: cnt_o is read only once the copy of win_o is
+  // low (its counter frozen, held stable since, two reference edges ago at least).
+  assign cnt_o_done = !wo_s[1] && ((st == S_CLOSE) || (st == S_RUN && go_q && sure_q));
+  assign fail = (st == S_RUN || st == S_CLOSE)
+                && (owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512
+                    || (st == S_RUN && !dec_q && es_s[1] && kp_nx == 4'd0)
+                    || (st == S_RUN && dec_q && !lut_valid)
+                    || (cnt_o_done && cnt_o == 16'hFFFF));
 
   always_ff @(posedge clk_ref) begin
     // Synchronisers of the oscillator domains' flags: cleared (synchronously) while their
@@ -250,13 +256,14 @@ module jts_fdc (
         err_q     <= 1'b1;
         busy_q    <= 1'b0;
         osc_clr_q <= 1'b1;
-          wclr_q    <= 1'b1;
+        wclr_q    <= 1'b1;
         win_r     <= 1'b0;
         cnt_r     <= '0;
         st        <= S_IDLE;
       end else if (new_req) begin
         // Receipt: latch the trim words, BUSY up, DONE and ERR down, the oscillator domain
-        // cleared (a conversion under way is aborted); the watchdogs restart.
+        // cleared (a conversion under way is aborted); the watchdogs run from here (the
+        // oscillator watchdog counts from the take).
         ack_q     <= rq_s1;
         trim_p_q  <= trim_p;             // crossing pins -> osc: the domain is held clear from
         trim_m_q  <= trim_m;             // this edge until the take, one edge later at least
@@ -264,13 +271,20 @@ module jts_fdc (
         done_q    <= 1'b0;
         err_q     <= 1'b0;
         osc_clr_q <= 1'b1;
-          wclr_q    <= 1'b1;
+        wclr_q    <= 1'b0;
         win_r     <= 1'b0;
         st        <= S_WAIT;
+      end else if (fail) begin
+        err_q     <= 1'b1;
+        busy_q    <= 1'b0;
+        osc_clr_q <= 1'b1;
+        wclr_q    <= 1'b1;
+        win_r     <= 1'b0;
+        cnt_r     <= '0;
+        st        <= S_IDLE;
       end else
         case (st)
-          S_WAIT: begin                  // received; the watchdogs run, the wake may not be over
-            wclr_q <= 1'b0;
+          S_WAIT:                        // received; the watchdogs run, the wake may not be over
             if (take) begin              // the take: release the oscillator domain and open
               osc_clr_q <= 1'b0;         // win_r on this edge (r0); the oscillator side's two
               win_r     <= 1'b1;         // flops follow it from the release
@@ -281,18 +295,9 @@ module jts_fdc (
               go_q      <= 1'b0;
               st        <= S_RUN;
             end
-          end
 
           S_RUN:
-            if (err_now || (!dec_q && es_s[1] && kp_nx == 4'd0)) begin
-              err_q     <= 1'b1;
-              busy_q    <= 1'b0;
-              osc_clr_q <= 1'b1;
-                      wclr_q    <= 1'b1;
-              win_r     <= 1'b0;
-              cnt_r     <= '0;
-              st        <= S_IDLE;
-            end else if (!dec_q) begin
+            if (!dec_q) begin
               if (es_s[1]) begin         // the estimation's end seen: F is K
                 kp_q   <= kp_nx;
                 kb_q   <= kb_nx;
@@ -309,17 +314,12 @@ module jts_fdc (
                                          // one reference edge before go_q rises
               if (go_q && sure_q && !wo_s[1]) begin
                 // W_o closed itself and the counts are frozen (cnt_r last moved on the edge
-                // before): W_o's pair, DONE now; cnt_o crossing osc -> ref, held stable since.
-                win_r     <= 1'b0;
-                busy_q    <= 1'b0;
-                          wclr_q    <= 1'b1;
-                st        <= S_IDLE;
-                if (cnt_o == 16'hFFFF) begin
-                  err_q     <= 1'b1;
-                  osc_clr_q <= 1'b1;
-                  cnt_r     <= '0;
-                end else
-                  done_q    <= 1'b1;
+                // before): W_o's pair, DONE now.
+                win_r  <= 1'b0;
+                busy_q <= 1'b0;
+                wclr_q <= 1'b1;
+                done_q <= 1'b1;
+                st     <= S_IDLE;
               end else if (go_q && !sure_q && rc_s[1]) begin
                 win_r <= 1'b0;
                 st    <= S_CLOSE;
@@ -327,28 +327,10 @@ module jts_fdc (
             end
 
           S_CLOSE:                       // win_r is low: wait until the copy of win_o is too
-            if (owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512) begin
-              err_q     <= 1'b1;
-              busy_q    <= 1'b0;
-              osc_clr_q <= 1'b1;
-                      wclr_q    <= 1'b1;
-              cnt_r     <= '0;
-              st        <= S_IDLE;
-            end else if (!wo_s[1]) begin
-              // Both counters frozen; cnt_o crossing osc -> ref: held stable since win_o fell,
-              // two reference edges ago at least.
-              if (cnt_o == 16'hFFFF) begin
-                err_q     <= 1'b1;
-                busy_q    <= 1'b0;
-                osc_clr_q <= 1'b1;
-                          wclr_q    <= 1'b1;
-                cnt_r     <= '0;
-                st        <= S_IDLE;
-              end else begin
-                if (o_cnt <= $signed({1'b0, cnt_o}))
-                  cnt_r <= o_cnt[15:0];  // W_r's pair: the reference is the slower clock
-                st <= S_LOAD;
-              end
+            if (!wo_s[1]) begin          // both counters frozen
+              if (o_cnt <= $signed({1'b0, cnt_o}))
+                cnt_r <= o_cnt[15:0];    // W_r's pair: the reference is the slower clock
+              st <= S_LOAD;
             end
 
           S_LOAD: begin                  // N_REF changed on the last edge at the latest

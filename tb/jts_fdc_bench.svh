@@ -4,26 +4,27 @@
 // driving, and one conversion's checks (task check_result). Included inside each bench's module.
 //
 // One conversion's checks (check_result). The bench logs the time of every rising edge of OSC, of
-// the prescaled clock OSC / P (the converter's clk_p) and of CLK_REF from the take of START on,
-// and finds the measured window's two edges from the converter's own events: the window on
-// oscillator edges runs from the prescaled edge two before the one that opened the oscillator
-// side to the prescaled edge two before the one that ended it (the reference count is sampled
-// through two flops on OSC / P); the window on reference edges runs from the reference edge two
-// before the one that opened the reference side to the reference edge two before the one that
-// ended it (the oscillator count is sampled through two flops on CLK_REF).
-//   - the window's own count (N_OSC or N_REF) equals the number of its clock's periods between
-//     those two edges, and the other count equals the number of the other clock's edges inside
-//     the window (an edge at the very time of a window edge may fall either way);
-//   - the true ratio r = f_OSC / (P f_REF) from OSC's and CLK_REF's edge times inside the
+// the prescaled clock OSC / P (the converter's clk_p) and of CLK_REF from each take (the edge that
+// opens the converter's window gate win_r: r0), and takes the two windows' edges from the
+// converter's own gates: W_r = (r0, r_end] from win_r's rise and fall, W_o = (A, B] from win_o's
+// (the oscillator side's copy of win_r, through its two flops, or closed by itself); the
+// estimation is the first M prescaled cycles of W_o, to the edge E where the converter flags it.
+//   - the estimation has exactly M prescaled periods; the converter's K (its count when it saw the
+//     flag) equals the reference edges in (A, E] (an edge at the very time of a window edge may
+//     fall either way), and the entry it used equals jts_fdc_lut(TRIM_P, g, h, b) of that K
+//     (design review F4), with K >= M + 2 deciding whether the oscillator closes W_o itself;
+//   - N_OSC equals the prescaled periods of W_o; unless W_o closed itself, N_OSC also equals the
+//     prescaled edges in W_r (to the tie), and the result is W_r's pair (N_REF = the reference
+//     periods of W_r) when that count is at most N_OSC, else W_o's (N_REF = the reference edges
+//     in W_o, to the tie);
+//   - the entry's counter reached its stop count, and ended the window there (or on the first
+//     edge that could, when the stop count was already behind);
+//   - the true ratio r = f_OSC / (P f_REF) from OSC's and CLK_REF's edge times inside the result's
 //     window: N_fast |(N_OSC / N_REF) / r - 1| < 1 with N_fast = max(N_OSC, N_REF) (design
-//     review R5; the specification's conversion figure);
-//   - the window's clock is the slower one: its true frequency is the lower, or N_OSC = N_REF
-//     (the two clocks equal to within the window's one count); its two edges are that clock's
-//     edges by the construction above, which the count checks confirm;
-//   - the estimation window is the first M prescaled cycles, the converter's K equals the
-//     reference edges inside it, and the entry the converter used equals jts_fdc_lut(TRIM_P, g,
-//     h, b) from that K and the trim word (design review F4): its stop count, and its counter
-//     ending the window first; that counter's count reaches the stop count.
+//     review R5; the specification's conversion figure), and the window's own clock is the slower
+//     (its true frequency the lower, or N_OSC = N_REF).
+// A monitor checks every DONE: N_OSC and N_REF last changed at least one reference period before
+// DONE rose, and did not change while DONE was high (design review H3).
 // The benches do not depend on the table's stop counts: they read every entry from jts_fdc_lut
 // itself (this file includes the table) and pick frequencies whose entries are valid.
 
@@ -33,9 +34,9 @@
   localparam real T_REF = 1.0e9 / F_REF;          // ns
   localparam int  L_OSC = 0, L_CLKP = 1, L_REF = 2;
   localparam int  LOG_N = 1 << 17;
-  localparam logic [2:0] O_EST = 3'd1;            // the converter's estimation state
-  localparam int  OWD_REF = 64;                   // the converter's watchdogs (rtl/jts_fdc.sv)
-  localparam int  RWD_P   = 256;
+  localparam int  OWD_LIM = 10;                   // the converter's watchdogs (rtl/jts_fdc.sv):
+  localparam int  RWD_P   = 256;                  // reference edges in a row without an OSC
+                                                  // edge; prescaled cycles without a reference edge
   localparam real F_MIN = 8.0e3, F_MAX = 3.0e6;   // the oscillator's range (architecture)
 
   // ---------------------------------------------------------------------------------------
@@ -184,28 +185,39 @@
   // The converter's events, from each take
   // ---------------------------------------------------------------------------------------
   int   n_take = 0;                   // takes since the bench last cleared it
+  int   n_rcpt = 0;                   // receipts of a START since the bench last cleared it
   real  t_en, t_take, t_start;
-  int   j_open, j_oend, j_rq, i_rs, i_end, n_dec;
-  bit   end_osc;
-  real  t_dec;
+  real  t_rend, t_a, t_b, t_e, t_dec, t_go;
+  int   n_dec;
   logic [15:0] dec_k;
   logic [JTS_LUT_W-1:0] dec_lut;
-  logic [1:0]  dec_tp;
-  logic [JTS_LUT_STOP_W-1:0] pre_stop, stop_used;
-  bit   pre_odone;
-  int   ref_since_en = 0, hold_edge = -1, take_edge = -1;
+  bit   dec_sure, got_lut, self_closed;
+  int   ref_since_en = 0, hold_edge = -1, take_edge = -1, rcpt_edge = -1;
   int   owd_max = 0, rwd_max = 0;     // the watchdogs' largest counts during conversions
 
   always @(posedge en) begin
     ref_since_en = 0;
     hold_edge    = -1;
     take_edge    = -1;
+    rcpt_edge    = -1;
   end
 
   always @(posedge clk_ref) begin     // pre-edge values of the converter's flops
     ref_since_en++;
-    pre_stop  = dut.stop_q;
-    pre_odone = dut.odone_s[1];
+    if (dut.st == dut.S_RUN && !dut.dec_q && dut.es_s[1] === 1'b1) begin
+      dec_k = dut.cnt_r;              // K, read as the converter reads it
+      t_dec = $realtime;
+      n_dec++;
+    end
+    if (dut.dec_q === 1'b1 && !got_lut) begin
+      dec_lut  = dut.lut;             // the entry, settled one edge after the decision
+      dec_sure = dut.sure_q;
+      got_lut  = 1'b1;
+    end
+    if (dut.new_req === 1'b1) begin
+      n_rcpt++;
+      rcpt_edge = ref_since_en;
+    end
     if (dut.busy_q === 1'b1 && dut.owd_q > owd_max) owd_max = dut.owd_q;
   end
 
@@ -214,45 +226,44 @@
 
   always @(posedge hold) hold_edge = ref_since_en;
 
-  always @(posedge dut.busy_q) begin  // the take: the logs start from here
+  always @(posedge dut.win_r) begin   // the take (r0): the logs start from here
     nlog[L_OSC]  = 0;
     nlog[L_CLKP] = 0;
     nlog[L_REF]  = 0;
     log_lost     = 0;
-    j_open       = -1;
-    j_oend       = -1;
-    j_rq         = -1;
-    i_rs         = -1;
-    i_end        = -1;
-    n_dec        = 0;
     t_take       = $realtime;
+    t_rend       = -1.0;
+    t_a          = -1.0;
+    t_b          = -1.0;
+    t_e          = -1.0;
+    t_go         = -1.0;
+    n_dec        = 0;
+    got_lut      = 1'b0;
     take_edge    = ref_since_en;
     n_take++;
   end
 
-  int   n_to_ref = 0, n_to_osc = 0;   // windows handed to the other clock (the entry's counter
-                                     // had counted more than the other)
-  always @(posedge dut.asap_o) n_to_ref++;
-  always @(posedge dut.oend_q) n_to_osc++;
+  always @(negedge dut.win_r) t_rend = $realtime;
+  always @(posedge dut.win_o) t_a    = $realtime;
+  always @(negedge dut.win_o) t_b    = $realtime;
+  always @(posedge dut.est_o) t_e    = $realtime;
+  always @(posedge dut.clk_p)
+    if (dut.go_s[1] === 1'b1 && t_go < 0.0) t_go = $realtime;
 
-  always @(posedge dut.started_o) j_open = nlog[L_CLKP] - 1;
-  always @(posedge dut.odone_o)   j_oend = nlog[L_CLKP] - 1;
-  always @(posedge dut.refreq_o)  j_rq   = nlog[L_CLKP] - 1;
-  always @(posedge dut.r_started) i_rs   = nlog[L_REF] - 1;
-
-  always @(posedge dut.clk_p)         // the estimation's last edge: pre-edge values
-    if (dut.orst_n === 1'b1 && dut.ostate == O_EST && dut.cnt_o_nx == dut.m_len) begin
-      dec_k   = dut.k;
-      dec_lut = dut.lut;
-      dec_tp  = dut.trim_p_q;
-      t_dec   = $realtime;
-      n_dec++;
-    end
-
-  always @(posedge dut.done_q) begin
-    i_end     = nlog[L_REF] - 1;
-    end_osc   = pre_odone;
-    stop_used = pre_stop;
+  // DONE against N (design review H3): N last changed at least one reference period before DONE
+  // rose, and holds while DONE is high. Counted in the bench's checks.
+  real t_nchg = 0.0;
+  int  n_done_mon = 0;
+  always @(n_osc or n_ref) begin
+    if (done === 1'b1)
+      check(1'b0, "monitor", $sformatf("N changed while DONE is high (N_OSC %0d N_REF %0d)", n_osc, n_ref));
+    t_nchg = $realtime;
+  end
+  always @(posedge done) begin
+    n_done_mon++;
+    check($realtime - t_nchg >= 0.99 * T_REF, "monitor",
+          $sformatf("DONE rose %.1f ns after N last changed (one reference period: %.1f ns)",
+                    $realtime - t_nchg, T_REF));
   end
 
   // ---------------------------------------------------------------------------------------
@@ -290,6 +301,17 @@
     disable fork;
   endtask
 
+  // Firmware's request: raise START, hold it until BUSY rises (at most tmax_ns), lower it.
+  task automatic raise_start(input real tmax_ns);
+    start = 1'b1;
+    fork
+      wait (busy === 1'b1);
+      #(tmax_ns);
+    join_any
+    disable fork;
+    start = 1'b0;
+  endtask
+
   task automatic wait_ref_edges(input int n);
     repeat (n) @(posedge clk_ref);
   endtask
@@ -319,10 +341,17 @@
   // ---------------------------------------------------------------------------------------
   real worst_e;                       // per case: the largest error in counts
   int  n_conv;
+  int  n_to_ref = 0, n_to_osc = 0;     // results from W_r's pair and from W_o's
+  int  n_handed = 0;                   // results whose window's clock is not the entry's named one
 
   function automatic string conv_id(input int tp, input int tm);
     return $sformatf("f %.1f Hz P %0d M %0d (TRIM_P %0d TRIM_M %0d) N_OSC %0d N_REF %0d",
                      die_hz(), 1 << tp, window_m(tm), tp, tm, n_osc, n_ref);
+  endfunction
+
+  // Edges of log l in (t_a, t_b].
+  function automatic int count_in(input int l, input real t_lo, input real t_hi);
+    return first_after(l, t_hi) - first_after(l, t_lo);
   endfunction
 
   // The estimation window and the entry the converter used (for a conversion that ended in DONE
@@ -330,33 +359,42 @@
   task automatic check_entry(input string cas, input int tp, input int tm,
                              output logic [JTS_LUT_W-1:0] want, output bit ok);
     int  M, k_lo, k_hi;
-    real t_a, t_b;
     string id;
     M    = window_m(tm);
     id   = conv_id(tp, tm);
     want = '0;
     check(log_lost == 0, cas, $sformatf("edge log full: %s", id));
-    ok = (n_dec == 1 && j_open >= 2 && j_open + M < nlog[L_CLKP]);
-    check(ok && tl(L_CLKP, j_open + M) == t_dec, cas,
-          $sformatf("estimation window is not the first M prescaled cycles: %s", id));
+    ok = (n_dec == 1 && t_a >= 0.0 && t_e > t_a);
+    check(ok && count_in(L_CLKP, t_a, t_e) == M, cas,
+          $sformatf("estimation window is not the first M prescaled cycles of W_o: %s", id));
     if (!ok) return;
-    t_a  = tl(L_CLKP, j_open - 2);
-    t_b  = tl(L_CLKP, j_open + M - 2);
-    k_lo = count_open(L_REF, t_a, t_b);
-    k_hi = count_closed(L_REF, t_a, t_b);
+    k_lo = count_open(L_REF, t_a, t_e);
+    k_hi = count_closed(L_REF, t_a, t_e);
     check(dec_k >= k_lo && dec_k <= k_hi, cas,
           $sformatf("K %0d, reference edges in the estimation window %0d..%0d: %s", dec_k, k_lo, k_hi, id));
     want = entry_for(tp, tm, dec_k);
-    check(dec_lut === want && dec_tp == 2'(tp), cas,
-          $sformatf("entry used %h (TRIM_P %0d), jts_fdc_lut gives %h for K %0d: %s",
-                    dec_lut, dec_tp, want, dec_k, id));
+    if (dec_k < 2) begin              // K < 2: ERR at the decision, no entry read
+      check(!got_lut && err === 1'b1, cas, $sformatf("K %0d < 2 without ERR at the decision: %s", dec_k, id));
+      return;
+    end
+    check(got_lut, cas, $sformatf("no decision after the estimation (K %0d): %s", dec_k, id));
+    if (!got_lut) begin
+      ok = 1'b0;
+      return;
+    end
+    check(dec_lut === want && dut.trim_p_q == 2'(tp) && dut.trim_m_q == 4'(tm), cas,
+          $sformatf("entry used %h (TRIM_P %0d TRIM_M %0d), jts_fdc_lut gives %h for K %0d: %s",
+                    dec_lut, dut.trim_p_q, dut.trim_m_q, want, dec_k, id));
+    check(dec_sure == (dec_k >= M + 2), cas,
+          $sformatf("K %0d, M %0d: the oscillator %s as surely the slower: %s", dec_k, M,
+                    dec_sure ? "taken" : "not taken", id));
   endtask
 
   task automatic check_result(input string cas, input int tp, input int tm, output real e_out);
-    int  P, M, n_win, lo, hi, n_fast;
-    real t_a, t_b, f_o, f_r, r_true, e;
+    int  P, M, stop, o_ref, lo, hi, n_fast;
+    real w_a, w_b, f_o, f_r, r_true, e;
     logic [JTS_LUT_W-1:0] want;
-    bit  table_ref, slower_ok, ok;
+    bit  ok, ref_pair;
     string id;
     P     = 1 << tp;
     M     = window_m(tm);
@@ -366,45 +404,52 @@
     check(done === 1'b1 && err === 1'b0 && busy === 1'b0, cas,
           $sformatf("no DONE (DONE %b ERR %b BUSY %b): %s", done, err, busy, id));
     if (!(done === 1'b1 && err === 1'b0)) return;
-    // The estimation window and the entry the converter used.
+    self_closed = dut.closed_o;       // held from the close to the next receipt
     check_entry(cas, tp, tm, want, ok);
     if (!ok) return;
     check(e_valid(want), cas, $sformatf("DONE from an invalid entry (K %0d): %s", dec_k, id));
-    check(stop_used == JTS_LUT_STOP_W'(e_stop(want)), cas,
-          $sformatf("stop count %0d, entry's %0d: %s", stop_used, e_stop(want), id));
-    table_ref = e_on_ref(want);
-    check(table_ref == (j_rq == j_open + M), cas,
-          $sformatf("the entry's counter (%s) did not end the window first: %s",
-                    table_ref ? "ref" : "osc", id));
-    check(table_ref ? (n_ref >= e_stop(want)) : (n_osc >= e_stop(want)), cas,
-          $sformatf("the entry's counter stopped short of %0d: %s", e_stop(want), id));
-    // The measured window.
-    if (end_osc) begin
-      check(j_oend > j_open + 2 && j_oend < nlog[L_CLKP], cas, $sformatf("no oscillator-side end: %s", id));
-      if (!(j_oend > j_open + 2 && j_oend < nlog[L_CLKP])) return;
-      n_win = j_oend - j_open;
-      t_a   = tl(L_CLKP, j_open - 2);
-      t_b   = tl(L_CLKP, j_oend - 2);
-      check(n_osc == n_win, cas, $sformatf("N_OSC %0d, prescaled periods in the window %0d: %s", n_osc, n_win, id));
+    stop = e_stop(want);
+    check(t_b > t_a && (self_closed || t_rend > t_take), cas, $sformatf("a window did not close: %s", id));
+    if (!(t_b > t_a && (self_closed || t_rend > t_take))) return;
+    // W_o: N_OSC is its prescaled periods.
+    check(n_osc == count_in(L_CLKP, t_a, t_b), cas,
+          $sformatf("N_OSC %0d, prescaled periods of W_o %0d: %s", n_osc, count_in(L_CLKP, t_a, t_b), id));
+    ref_pair = 1'b0;
+    if (self_closed) begin
+      check(dec_sure && !e_on_ref(want), cas, $sformatf("W_o closed itself, the entry on %s, sure %b: %s",
+                                                     e_on_ref(want) ? "ref" : "osc", dec_sure, id));
+      check(n_osc == stop || (t_go >= 0.0 && t_b == t_go), cas,
+            $sformatf("W_o closed at %0d prescaled cycles, not at the stop count %0d nor on the first edge that saw it: %s",
+                      n_osc, stop, id));
+    end else begin
+      o_ref = count_in(L_REF, t_take, t_rend);
+      lo = count_open(L_CLKP, t_take, t_rend);
+      hi = count_closed(L_CLKP, t_take, t_rend);
+      check(n_osc >= lo && n_osc <= hi, cas,
+            $sformatf("N_OSC %0d, prescaled edges in W_r %0d..%0d: %s", n_osc, lo, hi, id));
+      ref_pair = (o_ref <= n_osc);
+      if (e_on_ref(want))
+        check(o_ref == stop || (o_ref > stop && t_rend - t_dec <= 1.5 * T_REF), cas,
+              $sformatf("W_r has %0d reference periods, the entry's stop count %0d: %s", o_ref, stop, id));
+      else
+        check(n_osc >= stop, cas, $sformatf("the oscillator's count %0d stopped short of %0d: %s", n_osc, stop, id));
+      if (ref_pair)
+        check(n_ref == o_ref, cas, $sformatf("N_REF %0d, reference periods of W_r %0d (its pair): %s", n_ref, o_ref, id));
+    end
+    if (ref_pair) begin
+      w_a = t_take;
+      w_b = t_rend;
+    end else begin
+      w_a = t_a;
+      w_b = t_b;
       lo = count_open(L_REF, t_a, t_b);
       hi = count_closed(L_REF, t_a, t_b);
       check(n_ref >= lo && n_ref <= hi, cas,
-            $sformatf("N_REF %0d, reference edges in the window %0d..%0d: %s", n_ref, lo, hi, id));
-    end else begin
-      check(i_rs >= 2 && i_end > i_rs, cas, $sformatf("no reference-side window: %s", id));
-      if (!(i_rs >= 2 && i_end > i_rs)) return;
-      n_win = i_end - i_rs;
-      t_a   = tl(L_REF, i_rs - 2);
-      t_b   = tl(L_REF, i_end - 2);
-      check(n_ref == n_win, cas, $sformatf("N_REF %0d, reference periods in the window %0d: %s", n_ref, n_win, id));
-      lo = count_open(L_CLKP, t_a, t_b);
-      hi = count_closed(L_CLKP, t_a, t_b);
-      check(n_osc >= lo && n_osc <= hi, cas,
-            $sformatf("N_OSC %0d, prescaled edges in the window %0d..%0d: %s", n_osc, lo, hi, id));
+            $sformatf("N_REF %0d, reference edges in W_o %0d..%0d (its pair): %s", n_ref, lo, hi, id));
     end
-    // The true ratio inside the window.
-    f_o = freq_in(L_OSC, t_a, t_b);
-    f_r = freq_in(L_REF, t_a, t_b);
+    // The true ratio inside the result's window.
+    f_o = freq_in(L_OSC, w_a, w_b);
+    f_r = freq_in(L_REF, w_a, w_b);
     check(f_o > 0.0 && f_r > 0.0 && n_ref > 0, cas, $sformatf("window too short to measure: %s", id));
     if (!(f_o > 0.0 && f_r > 0.0 && n_ref > 0)) return;
     r_true = f_o / (P * f_r);
@@ -412,11 +457,13 @@
     e      = n_fast * fabs((1.0 * n_osc / n_ref) / r_true - 1.0);
     e_out  = e;
     if (e > worst_e) worst_e = e;
-    check(e < 1.0, cas, $sformatf("ratio error %.3f counts of the faster counter (r %.6f, window on %s): %s",
-                                  e, r_true, end_osc ? "osc" : "ref", id));
-    slower_ok = end_osc ? (r_true <= 1.0 || n_osc == n_ref) : (r_true >= 1.0 || n_osc == n_ref);
-    check(slower_ok, cas, $sformatf("window on the faster clock's edges (%s, r %.6f): %s",
-                                    end_osc ? "osc" : "ref", r_true, id));
+    check(e < 1.0, cas, $sformatf("ratio error %.3f counts of the faster counter (r %.6f, W_%s's pair): %s",
+                                  e, r_true, ref_pair ? "r" : "o", id));
+    check(ref_pair ? (r_true >= 1.0 || n_osc == n_ref) : (r_true <= 1.0 || n_osc == n_ref), cas,
+          $sformatf("the result's window is on the faster clock's edges (W_%s, r %.6f): %s",
+                    ref_pair ? "r" : "o", r_true, id));
+    if (ref_pair) n_to_ref++; else n_to_osc++;
+    if (!self_closed && ref_pair != e_on_ref(want)) n_handed++;
   endtask
 
   task automatic check_err(input string cas, input string what);

@@ -85,9 +85,7 @@ module jts_fdc_reset_tb;
   real e;
 
   task automatic pulse_start();
-    start = 1'b1;
-    wait_busy_or_err(T_REF * 60.0);
-    start = 1'b0;
+    raise_start(T_REF * 60.0);
   endtask
 
   // Wait until the measured window runs: the estimation has ended and a few periods more.
@@ -208,7 +206,8 @@ module jts_fdc_reset_tb;
       check_result("rst", tp, tm, e);
     end
 
-    // EN low mid-window, START raised while EN is low (pending: taken after the wake).
+    // EN low mid-window, START raised and lowered while EN is low: cancelled (no take after the
+    // wake); a START after it converts.
     for (int i = 0; i < 2; i++) begin
       tp = word_tp((i == 0) ? 1 : 2);
       tm = wm[tp];
@@ -225,10 +224,12 @@ module jts_fdc_reset_tb;
       start  = 1'b0;
       #(T_REF * urand());
       n_take = 0;
+      n_rcpt = 0;
       en = 1'b1;
-      wait_busy_or_err(T_REF * 60.0);
-      check(n_take == 1 && take_edge == 34, "en",
-            $sformatf("START raised while EN was low: %0d takes, on edge %0d after EN (34 expected)", n_take, take_edge));
+      wait_ref_edges(60);
+      check(n_take == 0 && n_rcpt == 0 && busy === 1'b0, "en",
+            $sformatf("START raised while EN was low: %0d receipts, %0d takes after EN rose (none expected)", n_rcpt, n_take));
+      pulse_start();
       wait_end(2.2e9);
       check_result("en", tp, tm, e);
     end
@@ -268,9 +269,10 @@ module jts_fdc_reset_tb;
       next_conversion("trim", tp2, tm2);
     end
 
-    // A missing reference mid-window: ERR from the reference watchdog, outputs known while it is
-    // missing; then (a) the reference back: ERR stays until a START, which converts; (b) EN low
-    // while it is missing, EN high, the reference back: the wake and a conversion.
+    // A missing reference mid-window: ERR from the reference watchdog (BUSY, a register of the
+    // reference domain, stays high), outputs known while it is missing; then (a) the reference
+    // back: BUSY falls, ERR stays until a START, which converts; (b) EN low while it is missing,
+    // EN high, the reference back: the wake and a conversion.
     for (int i = 0; i < 2; i++) begin
       tp = word_tp(1);
       tm = wm[tp];
@@ -284,7 +286,7 @@ module jts_fdc_reset_tb;
         #(T_REF * 300.0);                          // 512 OSC edges at 140 kHz: 112 periods
       join_any
       disable fork;
-      check(err === 1'b1 && busy === 1'b0, "ref", $sformatf("CLK_REF missing: ERR %b BUSY %b", err, busy));
+      check(err === 1'b1 && busy === 1'b1, "ref", $sformatf("CLK_REF missing: ERR %b BUSY %b (1 and 1 expected)", err, busy));
       for (int k = 0; k < 5; k++) begin
         #(T_REF * 7.7);
         sample("CLK_REF missing");

@@ -32,12 +32,9 @@ module jts_fdc_tb;
   // ---------------------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------------------
-  int n_handed_ref = 0;
-
   task automatic summary(input string cas, input int n);
-    $display("%-8s %4d conversions, worst ratio error %.3f counts of the faster counter; windows handed over to reference edges %0d, to oscillator edges %0d",
-             cas, n, worst_e, n_to_ref, n_to_osc);
-    n_handed_ref += n_to_ref;
+    $display("%-8s %4d conversions, worst ratio error %.3f counts of the faster counter; results from W_r's pair %0d, from W_o's %0d, against the entry's named counter %0d",
+             cas, n, worst_e, n_to_ref, n_to_osc, n_handed);
     n_to_ref = 0;
     n_to_osc = 0;
   endtask
@@ -252,8 +249,9 @@ module jts_fdc_tb;
                       (t_start - t_en) / T_REF, take_edge));
       check_result("start", tp, tm, e);
     end
-    // Raised just after and just before a reference edge, after the wake: taken on the third
-    // reference edge after it (two synchroniser flops, then the take).
+    // Raised just after and just before a reference edge, after the wake: received on the third
+    // reference edge after it (two synchroniser flops, then the receipt: BUSY), taken on the
+    // fourth.
     for (int i = 0; i < 2; i++) begin
       en = 1'b0;
       #(T_REF * 2.0);
@@ -264,9 +262,10 @@ module jts_fdc_tb;
       k = ref_since_en;
       start = 1'b1;
       wait_busy_or_err(T_REF * 10.0);
-      check(busy === 1'b1 && take_edge - k >= 2 && take_edge - k <= 3, "start",
-            $sformatf("START raised %s a reference edge: taken %0d edges later", i ? "1 ns before" : "1 ns after",
-                      take_edge - k));
+      wait_ref_edges(2);
+      check(busy === 1'b1 && rcpt_edge - k == 3 && take_edge - k == 4, "start",
+            $sformatf("START raised %s a reference edge: received %0d edges later, taken %0d (3 and 4 expected)",
+                      i ? "1 ns before" : "1 ns after", rcpt_edge - k, take_edge - k));
       start = 1'b0;
       wait_end(2.2e9);
       check_result("start", tp, tm, e);
@@ -283,14 +282,21 @@ module jts_fdc_tb;
     wait_ref_edges(100);
     check(n_take == 1 && done === 1'b1 && busy === 1'b0, "start",
           $sformatf("START held high: %0d takes, DONE %b BUSY %b after 100 more periods", n_take, done, busy));
-    // A rising START clears DONE at once.
+    // A rising START clears DONE on the edge that receives it, where BUSY rises (registers).
     start = 1'b0;
     #(T_REF * 3.0);
     check(done === 1'b1, "start", "DONE fell with START");
     start = 1'b1;
     #0.001;
-    check(done === 1'b0, "start", "DONE still high 1 ps after START rose");
-    wait_busy_or_err(T_REF * 10.0);
+    check(done === 1'b1, "start", "DONE fell at once with START (it is a register of the reference domain)");
+    fork
+      wait (busy === 1'b1);
+      #(T_REF * 4.0);
+    join_any
+    disable fork;
+    #0.001;
+    check(busy === 1'b1 && done === 1'b0, "start",
+          $sformatf("START after DONE: BUSY %b DONE %b 3 reference edges on (BUSY up and DONE down on the receipt expected)", busy, done));
     start = 1'b0;
     wait_end(2.2e9);
     check_result("start", tp, tm, e);
@@ -308,8 +314,8 @@ module jts_fdc_tb;
       check(n_take == 1, "start", $sformatf("3 ns START pulse %s the wake: %0d takes", i ? "after" : "during", n_take));
       check_result("start", tp, tm, e);
     end
-    // Raised within the take's clear (1.5 periods after the take): not recorded, as the
-    // converter's comment says; the conversion ends normally, with one take.
+    // Raised again 1.5 periods after the take (a 3 ns pulse): received, it aborts the conversion and
+    // starts a new one (two takes); the second conversion is correct.
     en = 1'b0;
     #(T_REF * 1.5);
     n_take = 0;
@@ -318,17 +324,19 @@ module jts_fdc_tb;
     start = 1'b1;
     wait_busy_or_err(T_REF * 60.0);
     start = 1'b0;
+    wait (n_take == 1);
     #(T_REF * 1.5);
     start = 1'b1;
     #3.0;
     start = 1'b0;
     wait_end(2.2e9);
     wait_ref_edges(8);
-    check(n_take == 1 && busy === 1'b0, "start",
-          $sformatf("START 1.5 periods after the take: %0d takes (comment: not recorded)", n_take));
+    check(n_take == 2 && busy === 1'b0, "start",
+          $sformatf("START 1.5 periods after the take: %0d takes (2 expected: abort and restart)", n_take));
     check_result("start", tp, tm, e);
-    // Raised again mid-conversion: BUSY falls within three reference edges (abort), START is
-    // taken again (restart), and the new conversion's result is correct.
+    // Raised again mid-conversion: received within three reference edges, BUSY stays high, the
+    // conversion restarts (a second take one edge later), and the new conversion's result is
+    // correct.
     for (int i = 0; i < 3; i++) begin
       en = 1'b0;
       #(T_REF * 1.5);
@@ -338,35 +346,36 @@ module jts_fdc_tb;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
+      wait (n_take == 1);
       #(T_REF * (5.0 + 20.0 * i + 3.0 * urand()));
       check(busy === 1'b1, "start", "conversion ended before the second START");
       k = ref_since_en;
       start = 1'b1;
       t0 = $realtime;
       fork
-        wait (busy === 1'b0);
+        wait (n_take == 2);
         #(T_REF * 6.0);
       join_any
       disable fork;
-      check(busy === 1'b0 && ref_since_en - k <= 3 && done === 1'b0, "start",
-            $sformatf("second START: BUSY %b after %0d edges (abort expected within 3), DONE %b",
-                      busy, ref_since_en - k, done));
-      wait_busy_or_err(T_REF * 10.0);
-      check(n_take == 2 && busy === 1'b1 && ref_since_en - k <= 8, "start",
-            $sformatf("second START: %0d takes, BUSY %b, %0d edges after it (restart expected)",
-                      n_take, busy, ref_since_en - k));
+      check(n_take == 2 && busy === 1'b1 && done === 1'b0 && ref_since_en - k <= 4, "start",
+            $sformatf("second START: %0d takes, BUSY %b, DONE %b, %0d edges after it (a restart within 4 expected)",
+                      n_take, busy, done, ref_since_en - k));
       start = 1'b0;
       wait_end(2.2e9);
       check_result("start", tp, tm, e);
     end
-    // A rising START clears ERR at once (ERR from K < 2).
+    // A rising START clears ERR (from K < 2) on the edge that receives it.
     set_die(1, 27.0, 1.8, 1.0e6);
     convert(0, 0, 0);
     check_err("start", "K < 2 before the clear");
     start = 1'b1;
+    fork
+      wait (busy === 1'b1);
+      #(T_REF * 4.0);
+    join_any
+    disable fork;
     #0.001;
-    check(err === 1'b0, "start", "ERR still high 1 ps after START rose");
-    wait_busy_or_err(T_REF * 10.0);
+    check(err === 1'b0 && busy === 1'b1, "start", $sformatf("START after ERR: ERR %b BUSY %b on the receipt", err, busy));
     start = 1'b0;
     wait_end(2.2e9);
     summary("start", n_conv);
@@ -385,12 +394,14 @@ module jts_fdc_tb;
     end
   endtask
 
-  // Watchdogs (design review R6, G2). OSC stuck low and high with START raised during the wake:
-  // ERR within about 70 reference cycles of the take (64 without an OSC edge). OSC stopping
-  // mid-conversion: ERR within about 70 cycles of its last edge. CLK_REF stopping after the take,
-  // at four points: ERR and BUSY low within 256 P prescaled cycles (plus three OSC edges of
-  // synchroniser) of the last reference edge; ERR stays high while it is missing, a START raised
-  // then included; once the reference is back the pending START is taken and converts.
+  // Watchdogs (design review R6, G2, H1). OSC stuck low and high with START raised during the
+  // wake: ERR within OWD_LIM to OWD_LIM + 3 reference edges of the take. OSC stopping
+  // mid-conversion: ERR 9 to 12 reference periods after its last edge. CLK_REF stopping after the
+  // receipt, at four points: ERR within 256 P raw OSC edges (plus a few of synchroniser) of the
+  // last reference edge, BUSY staying high (a register of the reference domain); ERR stays high
+  // while the reference is missing, a START raised then included; once it is back, BUSY falls,
+  // ERR stays and that START is dropped (the reference watchdog ends a pending request); a new
+  // START converts.
   task automatic case_watchdogs();
     int  n_ref_edges, n_osc_edges, P, tm;
     real e, t_last;
@@ -398,9 +409,9 @@ module jts_fdc_tb;
       osc_force = s;
       set_die(1, 27.0, 1.8, 140.0e3);
       convert(0, 4, 0);
-      n_ref_edges = nlog[L_REF];
+      n_ref_edges = count_in(L_REF, t_take, $realtime);
       check_err("wdog", $sformatf("OSC stuck %s", (s == 1) ? "low" : "high"));
-      check(n_ref_edges >= OWD_REF && n_ref_edges <= 70, "wdog",
+      check(n_ref_edges >= OWD_LIM && n_ref_edges <= OWD_LIM + 3, "wdog",
             $sformatf("OSC stuck %s: ERR %0d reference edges after the take", (s == 1) ? "low" : "high",
                       n_ref_edges));
       $display("wdog     OSC stuck %-4s: ERR on reference edge %0d after the take",
@@ -420,14 +431,16 @@ module jts_fdc_tb;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
+      wait (n_take > 0);
       #(T_REF * (1.0 + 6.0 * i + urand()));
       check(busy === 1'b1, "wdog", "the conversion ended before OSC stopped");
       osc_force = 1 + (i & 1);
-      t_last = $realtime;
+      t_last = (nlog[L_OSC] > 0) ? tl(L_OSC, nlog[L_OSC] - 1) : $realtime;
+      if (i & 1) t_last = $realtime;               // stuck high: its last rising edge is now
       wait_end(T_REF * 200.0);
-      n_ref_edges = count_closed(L_REF, t_last, $realtime);
+      n_ref_edges = count_in(L_REF, t_last, $realtime);
       check_err("wdog", "OSC stopped mid-conversion");
-      check(n_ref_edges >= OWD_REF - 4 && n_ref_edges <= 70, "wdog",
+      check(n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= OWD_LIM + 2, "wdog",
             $sformatf("OSC stopped mid-conversion: ERR %0d reference edges after its last edge", n_ref_edges));
       osc_force = 0;
     end
@@ -450,59 +463,47 @@ module jts_fdc_tb;
       trim_m = 4'(tm);
       #(T_REF * 2.0);
       en = 1'b1;
-      #(T_REF * 2.2);
+      #(T_REF * 40.2);
+      n_take = 0;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
-      // the take's own cycle, the estimation, the measured window
+      // the receipt's own cycle (before the take), the estimation, the measured window
       #((i == 0) ? 5.0 : T_REF * (2.0 + 4.0 * i));
       check(busy === 1'b1, "wdog", "the conversion ended before CLK_REF stopped");
       ref_run = 1'b0;
-      t_last  = tl(L_REF, nlog[L_REF] - 1);
-      if (i == 0) t_last = t_take;
+      t_last  = $realtime;
+      if (i > 0) t_last = tl(L_REF, nlog[L_REF] - 1);
       fork
         wait (err === 1'b1);
         #(T_REF * 400.0);
       join_any
       disable fork;
       n_osc_edges = count_closed(L_OSC, t_last + 0.001, $realtime);
-      check(err === 1'b1 && busy === 1'b0 && done === 1'b0, "wdog",
-            $sformatf("CLK_REF stopped (P %0d): DONE %b ERR %b BUSY %b", P, done, err, busy));
-      check(n_osc_edges >= RWD_P * P && n_osc_edges <= RWD_P * P + 8, "wdog",
+      if (i == 0) n_osc_edges = -1;                // no log before the take: not counted
+      check(err === 1'b1 && busy === 1'b1 && done === 1'b0, "wdog",
+            $sformatf("CLK_REF stopped (P %0d): DONE %b ERR %b BUSY %b (ERR, BUSY held high expected)", P, done, err, busy));
+      check(i == 0 || (n_osc_edges >= RWD_P * P && n_osc_edges <= RWD_P * P + 8), "wdog",
             $sformatf("CLK_REF stopped (P %0d): ERR %0d OSC edges after the last reference edge (%0d expected)",
                       P, n_osc_edges, RWD_P * P));
       $display("wdog     CLK_REF stopped %s (P %0d): ERR %0d OSC edges after its last edge",
-               (i == 0) ? "in the take's cycle" : (i == 1) ? "in the estimation" : "in the window", P, n_osc_edges);
+               (i == 0) ? "in the receipt's cycle" : (i == 1) ? "in the estimation" : "in the window", P, n_osc_edges);
       #(T_REF * 20.0);
-      check(err === 1'b1 && busy === 1'b0, "wdog", "ERR fell while CLK_REF is missing");
+      check(err === 1'b1, "wdog", "ERR fell while CLK_REF is missing");
       n_take = 0;
       start  = 1'b1;
       #(T_REF * 3.0);
       start  = 1'b0;
-      check(err === 1'b1, "wdog", "ERR fell with a START while CLK_REF is missing (comment: it stays)");
+      check(err === 1'b1, "wdog", "ERR fell with a START while CLK_REF is missing");
       ref_run = 1'b1;
-      fork
-        wait (busy === 1'b1);
-        #(T_REF * 20.0);
-      join_any
-      disable fork;
-      if (i == 0) begin
-        // stopped inside the take's clear: that START was not recorded (comment), the
-        // reference side ends the conversion with ERR once the reference is back
-        check(n_take == 0 && busy === 1'b0 && err === 1'b1, "wdog",
-              $sformatf("CLK_REF back after a stop in the take's clear: %0d takes, BUSY %b ERR %b (comment: the START then is not recorded, ERR stays)",
-                        n_take, busy, err));
-        start = 1'b1;
-        wait_busy_or_err(T_REF * 10.0);
-        fork
-          wait (busy === 1'b1);
-          #(T_REF * 10.0);
-        join_any
-        disable fork;
-        start = 1'b0;
-        check(n_take == 1 && busy === 1'b1, "wdog", "no take of a START after the reference came back");
-      end else
-        check(n_take == 1 && busy === 1'b1, "wdog", "the START raised while CLK_REF was missing was not taken");
+      wait_ref_edges(20);
+      // A request waiting for its take when the reference stopped may be taken on the first
+      // reference edge back (the watchdog's flag is seen on the second), and is ended by it.
+      check(n_take <= ((i == 0) ? 1 : 0) && busy === 1'b0 && err === 1'b1 && done === 1'b0, "wdog",
+            $sformatf("CLK_REF back: %0d takes, BUSY %b ERR %b DONE %b (the START raised while it was missing dropped, ERR kept)",
+                      n_take, busy, err, done));
+      raise_start(T_REF * 10.0);
+      check(busy === 1'b1, "wdog", "no receipt of a START after the reference came back");
       wait_end(2.2e9);
       check_as_table("wdog", i, tm);
     end
@@ -530,12 +531,12 @@ module jts_fdc_tb;
         check_as_table(side ? "fast" : "slow", 3 * (1 - side), tm);
         n_done += (done === 1'b1);
       end
-      check(owd_max < OWD_REF - 1, side ? "fast" : "slow",
-            $sformatf("the oscillator watchdog reached %0d of %0d", owd_max, OWD_REF));
+      check(owd_max < OWD_LIM - 1, side ? "fast" : "slow",
+            $sformatf("the oscillator watchdog reached %0d of %0d", owd_max, OWD_LIM));
       check(rwd_max < RWD_P * ((side == 0) ? 8 : 1) - 1, side ? "fast" : "slow",
             $sformatf("the reference watchdog reached %0d of %0d", rwd_max, RWD_P * ((side == 0) ? 8 : 1)));
       $display("%s     %s: %0d of 4 conversions DONE, the rest the table's ERR; largest oscillator-watchdog count %0d of %0d reference cycles, reference-watchdog count %0d of %0d OSC edges",
-               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", n_done, owd_max, OWD_REF,
+               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", n_done, owd_max, OWD_LIM,
                rwd_max, RWD_P * ((side == 0) ? 8 : 1));
       summary(side ? "fast" : "slow", 4);
     end
@@ -549,7 +550,7 @@ module jts_fdc_tb;
       // ratios, and the window's hand-over to reference edges must have run.
       n_conv = 0; case_rand(24);
       n_conv = 0; case_near(24, 1.0);
-      check(n_handed_ref > 0, "handover", "no window was handed over to reference edges");
+      check(n_handed > 0, "handover", "no result came from the window of the clock that the entry did not name");
       // the slowest and fastest dies through whole conversions, where the product table may
       // give them no entry (its rows per TRIM_P follow the dies each class serves)
       n_conv = 0; case_slow_fast();
