@@ -41,7 +41,9 @@ def run(cmd, cwd, what):
 
 
 def compile_model_tb(work_dir):
-    """Compiles the model's point bench into work_dir; returns the .vvp path."""
+    """Compiles the model's point bench into work_dir; returns the .vvp path (absolute: the tools
+    run with work_dir as their folder, where a path relative to the caller's would not resolve)."""
+    work_dir = os.path.abspath(work_dir)
     os.makedirs(work_dir, exist_ok=True)
     vvp = os.path.join(work_dir, "jts_osc_model_tb.vvp")
     run(["iverilog", "-g2012", "-I", MODEL_DIR, "-o", vvp, MODEL_TB, MODEL], work_dir,
@@ -54,6 +56,7 @@ def model_freqs(work_dir, points, periods=16):
     periods > 0, f_run is measured on the model's OSC and must agree with f_eq to RUN_AGREEMENT."""
     if not points:
         raise MeasurementError("model_freqs: no points")
+    work_dir = os.path.abspath(work_dir)   # vvp runs inside it: every path it is given is absolute
     vvp = compile_model_tb(work_dir)
     path = os.path.join(work_dir, "model_points.txt")
     with open(path, "w") as fh:

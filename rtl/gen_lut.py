@@ -129,6 +129,7 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
     ap.add_argument("--out-dir", default=os.path.join(ROOT, "build", "lut"))
     a = ap.parse_args(argv[1:])
+    a.out_dir = os.path.abspath(a.out_dir)   # the model's tools run inside its model/ folder
     os.makedirs(a.out_dir, exist_ok=True)
     try:
         names, curves = class_curves(os.path.join(a.out_dir, "model"))

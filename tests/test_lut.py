@@ -85,3 +85,15 @@ def test_model_runs_at_its_own_frequency(tmp_path):
     assert 100e3 < f_eq < 160e3 and abs(f_run / f_eq - 1) < 1e-6
     with pytest.raises(MeasurementError):
         oscmodel.model_freqs(str(tmp_path), [], periods=0)
+
+
+def test_model_runs_from_a_relative_work_folder(tmp_path, monkeypatch):
+    # make lut passes a folder relative to the project; the model's tools run inside it, so the
+    # runner must not hand them paths relative to the caller (it once failed: no .vvp written)
+    monkeypatch.chdir(tmp_path)
+    got = oscmodel.model_freqs("build/lut/model", [(1, 10.0, 1.8), (1, 60.0, 1.8)], periods=4)
+    assert len(got) == 2
+    (f10, r10), (f60, r60) = got
+    assert 0 < f10 < f60
+    assert abs(r10 / f10 - 1) < 1e-6 and abs(r60 / f60 - 1) < 1e-6
+    assert (tmp_path / "build" / "lut" / "model" / "jts_osc_model_tb.vvp").is_file()
