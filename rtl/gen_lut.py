@@ -8,10 +8,15 @@ corner, TRIM_P 0, 1, 2 for ss_cold, tt, ff_hot. For each class it tries K_MIN (t
 70 C) from 3 to 24 and M's half step h (0, 1 or either), and keeps the pair with the least worst
 resolution deviation over the class's design dies (the nominal die scaled by 2^(k/8), k = 0..7)
 with every conversion inside the generator's 9 ms.
-Writes rtl/jts_fdc_lut.svh (the table), rtl/jts_fdc_trim.json (the trim rule's constants) and
-DIR/report.md (default build/lut): per class and die, the worst bin's resolution and time; per
-corner, the calibration reading's resolution and time; the checks of the second review's case 1
-and of the ss die's f(70)/f(0). Exit 1 on any error. A corner's nominal die that misses 25 % or
+For each class it also fits the batch curve that firmware reads temperature with (the
+specification, section Figures, inaccuracy_c): G(ln f), the least-squares cubic in ln f of the
+temperature against ln f of the class's nominal die at 0, 10, 35, 60 and 70 C, from the model at
+the class's supply (jts/trim.py, batch_curve, which also checks that G is monotonic over the die's
+span), written as four coefficients in x = ln(f / 1 Hz), highest power first, G in C.
+Writes rtl/jts_fdc_lut.svh (the table), rtl/jts_fdc_trim.json (the trim rule's constants and the
+batch curves) and DIR/report.md (default build/lut): per class and die, the worst bin's resolution
+and time; per corner, the calibration reading's resolution and time; each class's batch curve; the
+checks of the second review's case 1 and of the ss die's f(70)/f(0). Exit 1 on any error. A corner's nominal die that misses 25 % or
 10 ms in the generator's own (ideal) reckoning is printed on stderr; bench resolution judges.
 """
 import argparse
@@ -25,7 +30,7 @@ import numpy as np
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from jts import lut, oscmodel  # noqa: E402
+from jts import lut, oscmodel, trim  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 
 GRID_C = 0.1
@@ -42,6 +47,30 @@ def class_curves(work):
     got = oscmodel.model_freqs(work, pts, periods=0)
     f = np.array([feq for feq, _ in got]).reshape(len(names), len(temps))
     return names, [lut.Curve(temps, f[i]) for i in range(len(names))]
+
+
+# The batch curve's coefficients are written in x = ln(f / 1 Hz) itself; jts/trim.py fits them about
+# the mean of ln f, and the expansion must reproduce that fit at the five points to this bound.
+BATCH_EXPANSION_C = 1e-9
+
+
+def batch_curves(work, names):
+    """Each class's batch curve: {name: {"coef": [c3, c2, c1, c0] in x = ln(f / 1 Hz), highest power
+    first, G in C; "freqs_hz": f at trim.TEMPS_C; "misfit_c": the largest |G(ln f) - T| there}}."""
+    pts = [(oscmodel.CORNERS[n], t, oscmodel.CORNER_VDD[n]) for n in names for t in trim.TEMPS_C]
+    got = oscmodel.model_freqs(work, pts, periods=0)
+    f = np.array([feq for feq, _ in got]).reshape(len(names), len(trim.TEMPS_C))
+    out = {}
+    for i, n in enumerate(names):
+        g = trim.batch_curve(trim.TEMPS_C, f[i])        # raises if G is not monotonic
+        coef = np.poly1d(g.coef)(np.poly1d([1.0, -g.centre])).coeffs
+        x = np.log(f[i])
+        if len(coef) != 4 or np.max(np.abs(np.polyval(coef, x) - g(x))) > BATCH_EXPANSION_C:
+            raise MeasurementError(f"{n}: the batch curve's coefficients in ln f do not reproduce "
+                                   f"its fit at the five points")
+        out[n] = {"coef": [float(c) for c in coef], "freqs_hz": [float(v) for v in f[i]],
+                  "misfit_c": float(np.max(np.abs(g(x) - np.array(trim.TEMPS_C))))}
+    return out
 
 
 def evaluate(table, dies, temps):
@@ -74,7 +103,7 @@ def search(curves, names, c):
     return k, (None if h < 0 else h)
 
 
-def report(table, rule, dies, names, curves, temps):
+def report(table, rule, dies, names, curves, temps, batch):
     out = ["# The converter's look-up table: the generator's report", "",
            "Written by rtl/gen_lut.py from the real-number model (model view, ideal counts: bench",
            "resolution runs the converter's RTL and judges the rows). Deviation: max |r / 0.1 C - 1|",
@@ -109,6 +138,20 @@ def report(table, rule, dies, names, curves, temps):
                  for t, f_p, s, k in lut.points_of(cv, lut.CAL_TRIM_P, lut.CAL_TRIM_M, temps)
                  for i in range(len(t)))
         out.append(f"| {n} | {rmin:.5f} to {rmax:.5f} | {ms:.1f} | {'yes' if ok else 'NO'} (0 to 70 C) |")
+    out += ["", "## Batch curves for firmware (rtl/jts_fdc_trim.json, batch_curve)", "",
+            "G(x) = c3 x^3 + c2 x^2 + c1 x + c0 with x = ln(f / 1 Hz), f in Hz, G in C: the least-squares",
+            "cubic of T against ln f of the class's nominal die at " +
+            ", ".join(f"{t:g}" for t in trim.TEMPS_C) + " C, from the model at the class's supply",
+            "(model view). Firmware reads T = 10 + 50 (G(ln f) - G(ln f10)) / (G(ln f60) - G(ln f10)) with",
+            "the die's own readings f10 and f60 (jts/firmware.py). Misfit: the largest |G(ln f) - T| at the",
+            "five points, the batch curve's own.", "",
+            "| class | supply (V) | c3 | c2 | c1 | c0 | f at 10 / 60 C (Hz) | misfit (C) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        b = batch[n]
+        f10, f60 = (b["freqs_hz"][trim.TEMPS_C.index(t)] for t in lut.CAL_TEMPS)
+        out.append(f"| {n} | {oscmodel.CORNER_VDD[n]:g} | " + " | ".join(f"{c:.12g}" for c in b["coef"])
+                   + f" | {f10:.1f} / {f60:.1f} | {b['misfit_c']:.3f} |")
     out += ["", "## The plan's checks on the model's f(T)", ""]
     for c, (n, cv) in enumerate(zip(names, curves)):
         f0, f70 = cv.f([0.0, 70.0])
@@ -138,6 +181,7 @@ def main(argv):
         temps = np.round(np.arange(lut.RANGE_C[0], lut.RANGE_C[1] + GRID_C / 2, GRID_C), 6)
         table, rule, dies = lut.generate(curves, names, k_min, half, grid_c=GRID_C)
         dies = evaluate(table, dies, temps)
+        batch = batch_curves(os.path.join(a.out_dir, "model"), names)
     except MeasurementError as e:
         print(f"rtl/gen_lut.py: error: {e}", file=sys.stderr)
         return 1
@@ -158,13 +202,21 @@ def main(argv):
         fh.write(lut.svh(table, rule, head))
     with open(os.path.join(ROOT, "rtl", "jts_fdc_trim.json"), "w") as fh:
         json.dump({"generated_by": "rtl/gen_lut.py (make lut): do not edit",
-                   "about": "the trim rule's constants (jts/lut.py, TrimRule), one set a class",
+                   "about": "the trim rule's constants (jts/lut.py, TrimRule), one set a class, "
+                   "and each class's batch curve for firmware's reading",
                    "classes": rule.names, "trim_p": rule.trim_p, "slope_per_c": rule.slope,
                    "rise70": rule.rise70, "k_min": rule.k_min, "half": rule.half,
-                   "calibration_word": {"trim_p": lut.CAL_TRIM_P, "trim_m": lut.CAL_TRIM_M}},
+                   "calibration_word": {"trim_p": lut.CAL_TRIM_P, "trim_m": lut.CAL_TRIM_M},
+                   "batch_curve_about": "each class's batch curve G(x) = c3 x^3 + c2 x^2 + c1 x + c0, "
+                   "coefficients [c3, c2, c1, c0] (highest power first), x = ln(f / 1 Hz) with f in Hz, "
+                   "G in C: the least-squares cubic of temperature against ln f of the class's nominal "
+                   "die at 0, 10, 35, 60 and 70 C, from the real-number model at the class's supply. "
+                   "Firmware: T = 10 + 50 (G(ln f) - G(ln f10)) / (G(ln f60) - G(ln f10)) "
+                   "(jts/firmware.py)",
+                   "batch_curve": {n: batch[n]["coef"] for n in names}},
                   fh, indent=1)
         fh.write("\n")
-    text = report(table, rule, dies, names, curves, temps)
+    text = report(table, rule, dies, names, curves, temps, batch)
     with open(os.path.join(a.out_dir, "report.md"), "w") as fh:
         fh.write(text)
     print(text)
