@@ -56,9 +56,13 @@ layout: $(CORE_GDS)
 	$(MAKE) mc
 
 # The whole macro at typical, 1.8 V, 27 C: enable, wake, one conversion against 32.768 kHz
-# (bench macro, benches/macro.py, which compiles the converter's RTL into its run folder).
+# (bench macro, benches/macro.py, which compiles the converter's RTL into its run folder). Its
+# figures include reading_c, the temperature that firmware reads from the conversion; the bench's
+# line that says how that reading was made is printed from its log after the run.
+TYP_OUT := build/typ
 typ: py-deps $(CORE_GDS)
-	signoff sim $(CONFIG) macro --corner tt
+	signoff sim $(CONFIG) macro --corner tt --out $(TYP_OUT)
+	@grep -h '^reading_c:' $(TYP_OUT)/spec/macro/tt/command.log
 
 # The same run at slow, typical and fast (the corners ss_cold, tt, ff_hot: their process and
 # passives), each at 1.6 and 2.0 V and at 0 and 70 C: twelve runs, two at a time, each with its

@@ -19,6 +19,14 @@ ngspice's d_cosim (Icarus), writes the deck macro.sp and runs it in one ngspice 
 
 Prints conversion_err_counts, the counts, the trim words, the two frequencies, the conversion
 time (BUSY's rise to DONE's rise), the time from EN to BUSY and the simulation's wall time.
+
+Beside them, the temperature that firmware would read from the conversion: reading_c, firmware's
+two-point formula (jts/firmware.py) on the conversion's counts, with the class that the trim rule
+picks for the corner's nominal die, that die's calibration readings f10 and f60 (the model's
+frequencies at 10 and 60 C, as for its trim words) and the class's batch curve G from
+rtl/jts_fdc_trim.json; reading_error_c = reading_c - the run's temperature. A plain line says how
+they were made: model view for the calibration readings and G, transistors + converter RTL for the
+conversion.
 """
 import math
 import os
@@ -28,7 +36,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from jts import lut, oscmodel  # noqa: E402
+from jts import firmware, lut, oscmodel  # noqa: E402
 from jts.cli import emit, signoff_env  # noqa: E402
 from jts.edges import falling_edges, rising_edges  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
@@ -66,11 +74,13 @@ def model_die(run_dir, process, vdd, temps):
 
 
 def trim_words(run_dir, process, vdd):
-    """(TRIM_P, TRIM_M) of the trim rule for the nominal die's readings at 10 and 60 C."""
+    """(TRIM_P, TRIM_M, class name, f10, f60) of the trim rule for the nominal die's readings at 10
+    and 60 C."""
     from resolution import rule_of
     f10, f60 = model_die(run_dir, process, vdd, lut.CAL_TEMPS)
-    _, trim_p, trim_m = rule_of(TRIM_JSON).pick(f10, f60)
-    return trim_p, trim_m
+    rule = rule_of(TRIM_JSON)
+    cls, trim_p, trim_m = rule.pick(f10, f60)
+    return trim_p, trim_m, rule.names[cls], f10, f60
 
 
 # ------------------------------------------------------------------------------------------------
@@ -257,6 +267,20 @@ def measure(run_dir, vdd, trim_p):
     emit("take_ms", 1e3 * (busy_rise - en_rise))
     emit("hold_ms", 1e3 * (hold_rise - en_rise))
     emit("vreg_v", window_mean(t, wave["v(xtop.xana.vreg)"], busy_rise, done_rise))
+    return n_osc, n_ref
+
+
+def reading(n_osc, n_ref, trim_p, cls, f10, f60, temp):
+    """Firmware's reading of the conversion and its error against the run's temperature."""
+    t_read = firmware.reading_c(n_osc, n_ref, 2 ** trim_p, f10, f60, cls,
+                                firmware.load_batch_curves(TRIM_JSON))
+    emit("reading_c", t_read)
+    emit("reading_error_c", t_read - temp)
+    emit("cal_freq_10c_hz", f10)
+    emit("cal_freq_60c_hz", f60)
+    print(f"reading_c: firmware's two-point formula on this conversion's counts (transistors + "
+          f"converter RTL), with class {cls}'s batch curve G from rtl/jts_fdc_trim.json and the "
+          f"nominal die's calibration readings f10, f60 from the real-number model (model view)")
 
 
 def main():
@@ -264,7 +288,7 @@ def main():
         run_dir = signoff_env("SIGNOFF_DIR")
         corner, process = signoff_env("SIGNOFF_CORNER"), signoff_env("SIGNOFF_PROCESS")
         vdd, temp = float(signoff_env("SIGNOFF_VDD")), float(signoff_env("SIGNOFF_TEMP"))
-        trim_p, trim_m = trim_words(run_dir, process, vdd)
+        trim_p, trim_m, cls, f10, f60 = trim_words(run_dir, process, vdd)
         compile_rtl(run_dir)
         deck, tmax = write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m)
         wall = run_deck(run_dir, deck)
@@ -274,7 +298,8 @@ def main():
         emit("window_m", window_m(trim_m))
         emit("max_step_ns", 1e9 * tmax)
         emit("sim_wall_s", wall)
-        measure(run_dir, vdd, trim_p)
+        n_osc, n_ref = measure(run_dir, vdd, trim_p)
+        reading(n_osc, n_ref, trim_p, cls, f10, f60, temp)
         # The waveform (0.1-1 GB over a conversion) has served once the figures are printed; a
         # run without a value keeps it for the diagnosis.
         os.remove(os.path.join(run_dir, "macro.dat"))
