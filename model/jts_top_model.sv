@@ -23,11 +23,11 @@
 // as the routed netlist does). The model's frequency against the transistors is bench model's
 // (model_agreement); this module adds only the wiring.
 //
-// Reset at time zero: RST_N (or EN) must be low across at least one rising CLK_REF edge before both
-// are high. The RTL's resets are asynchronous, and a signal that starts low at time 0 gives them no
-// edge, so the converter's reference side stays unknown until its reset synchroniser has clocked
-// (the design failure notes, the SoC model's reset at time zero); a power-on reset that lasts a few
-// reference cycles, as the bench's four, clears it.
+// Reset at time zero: hold RST_N low across a few rising CLK_REF edges before RST_N and EN are both
+// high, as the bench does (four). With the converter of 9d0ffb5, whose resets are asynchronous, a
+// signal that starts low at time 0 gives them no edge, and its reference side stayed unknown until
+// the reset synchroniser had clocked (the design failure notes, the SoC model's reset at time zero);
+// the rebuilt converter of 572e8b0 converted without those edges in a scratch merge.
 //
 // Its bench: tb/jts_top_model_tb.sv (bench fdc, run jts_top_model_tb) runs a firmware sequence on
 // each corner's nominal die at 10, 35 and 60 C with the trim rule's words and checks that

@@ -18,5 +18,6 @@ clears the reference side), and the bench checks that BUSY, DONE and ERR are 0, 
 power-on reset. With it all three dies convert at 10, 35 and 60 C (64 checks, 0 failures). A
 scratch copy of the bench with one reference edge under RST_N low also passed; one with none failed
 the reset check at every die (BUSY, DONE, ERR X) and the first conversion's BUSY, so the check sees
-it. The converter itself is unchanged (it is being rebuilt); its own benches hold RST_N or EN low
-across reference edges before a take.
+it. The converter itself is unchanged on this branch; its own benches hold RST_N or EN low across
+reference edges before a take. The rebuilt converter (main at 572e8b0), tried in a scratch merge of
+this branch, passed the bench (64 checks, 0 failures) both with the four edges and with none.
