@@ -3,10 +3,12 @@ converter's RTL around the oscillator's real-number model).
 
 The specification, section Figures, bench_failures and reset_unknown_outputs. In $SIGNOFF_DIR it
 compiles with `iverilog -g2012` and runs with `vvp -n`:
-  - tb/jts_fdc_tb.sv, the self-checking bench, with the product table (rtl/jts_fdc_lut.svh);
+  - tb/jts_fdc_tb.sv, the self-checking bench, with the product table (rtl/jts_fdc_lut.svh),
+    given the trim rule's words of each class's nominal die (+trim_p_C / +trim_m_C, as for the
+    SoC model's run below) for its cases that stop and pause the oscillator (design review H1);
   - the same bench with the test table tb/lut_handover/jts_fdc_lut.svh first on the include path
-    (+handover: the window handed over to reference edges, a path that the product table need
-    not reach; the test table's header says why);
+    (+handover: results from the window of the clock that the entry did not name, a path that the
+    product table need not reach; the test table's header says why);
   - tb/jts_fdc_reset_tb.sv, the reset test;
   - tb/jts_top_model_tb.sv, the SoC model of the whole macro (model/jts_top_model.sv: the model
     and the converter's RTL) read by firmware's sequence at each corner's nominal die at 10, 35 and
@@ -16,6 +18,10 @@ compiles with `iverilog -g2012` and runs with `vvp -n`:
 Each run's output goes to its own log there (NAME.log); every failure line of the benches and
 their summaries are copied to stderr. Prints
   bench_failures, bench_checks            the two runs of the self-checking bench, summed
+  stop_cases, done_after_stop             its conversions with OSC stopped, or paused past the
+                                          watchdog's limit, while the window ran; those of them
+                                          that ended in DONE (design review H1)
+  done_monitored                          DONEs whose N the bench's monitor watched (H3)
   reset_unknown_outputs, reset_samples    the reset test's X or Z output bits and sample points
   reset_failures, reset_checks            the reset test's own checks of each next conversion
   soc_model_checks, soc_model_failures    the SoC model's bench
@@ -65,7 +71,8 @@ def trim_plusargs(run_dir):
 # name, testbench, extra include directories (searched first), plusargs (a list, or a function of
 # the run folder that returns one), figures it must print, extra sources
 RUNS = [
-    ("jts_fdc_tb", "tb/jts_fdc_tb.sv", [], [], ["checks", "failures"], []),
+    ("jts_fdc_tb", "tb/jts_fdc_tb.sv", [], trim_plusargs,
+     ["checks", "failures", "stop_cases", "done_after_stop", "done_monitored"], []),
     ("jts_fdc_tb_handover", "tb/jts_fdc_tb.sv", ["tb/lut_handover"], ["+handover"],
      ["checks", "failures"], []),
     ("jts_fdc_reset_tb", "tb/jts_fdc_reset_tb.sv", [], [],
@@ -75,7 +82,7 @@ RUNS = [
 ]
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
-ECHO = re.compile(r"^(FAIL|UNKNOWN) |conversions, worst|^(cal|f4|wdog|slow|fast|trim|near1|words|soc) ")
+ECHO = re.compile(r"^(FAIL|UNKNOWN) |conversions, worst|^(cal|f4|wdog|slow|fast|trim|near1|words|soc|stop) ")
 
 
 def build_and_run(run_dir, name, tb, extra_inc, plusargs, sources=()):
@@ -135,6 +142,9 @@ def main():
         main_run, handover, reset, soc = (got[r[0]] for r in RUNS)
         emit("bench_failures", main_run["failures"] + handover["failures"])
         emit("bench_checks", main_run["checks"] + handover["checks"])
+        emit("stop_cases", main_run["stop_cases"])
+        emit("done_after_stop", main_run["done_after_stop"])
+        emit("done_monitored", main_run["done_monitored"])
         emit("reset_unknown_outputs", reset["unknown_outputs"])
         emit("reset_samples", reset["samples"])
         emit("reset_failures", reset["failures"])

@@ -48,10 +48,12 @@
 // The prescaler runs while the ring runs (HOLD high), so clk_p is a steady OSC / P in every window.
 //
 // Fail-safe (design review H1). The oscillator watchdog: a flop set by every raw OSC edge, seen by
-// the reference side through two flops and cleared for one reference period after each sighting;
-// 10 reference edges in a row without a sighting (no OSC edge for 9 to 12 reference periods; the
-// slowest healthy oscillator, 8 kHz, is sighted at least every 7) end the conversion with ERR,
-// from the take to DONE. The reference watchdog: a 4-bit Gray tick of the reference, read on the
+// the reference side through two flops (on the third reference edge after the OSC edge) and
+// cleared for one reference period after each sighting (an edge then is not seen; the next two
+// edges ignore the flops, which still hold the flag from before the clear); 9 reference
+// edges in a row without a sighting end the conversion with ERR, from the take to DONE: at most 12
+// reference periods after OSC's last edge. The slowest healthy oscillator, 8 kHz (an edge every
+// 4.1 reference periods), goes at most 7 reference edges without a sighting. The reference watchdog: a 4-bit Gray tick of the reference, read on the
 // raw OSC through two flops; 256 P raw OSC edges with no change set rdead_q, which raises ERR at
 // once (the reference domain cannot move; BUSY stays high until the reference is back). It runs
 // from the receipt, so it also ends a request waiting for the wake. When the reference is back,
@@ -86,7 +88,7 @@ module jts_fdc (
 
   localparam int HOLD_EDGE = 4;    // HOLD rises on this reference edge after EN
   localparam int TAKE_EDGE = 34;   // a request is taken from this edge on (>= 33 periods)
-  localparam int OWD_LIM   = 10;   // oscillator watchdog: reference edges in a row with no OSC edge
+  localparam int OWD_LIM   = 9;    // oscillator watchdog: reference edges in a row with no OSC edge
   localparam int RWD_P     = 256;  // reference watchdog: prescaled cycles with no reference edge
 
   // The next code of a 4-bit Gray count.
@@ -155,6 +157,7 @@ module jts_fdc (
   logic [1:0]  wo_s, es_s, rc_s, dd_s;
   logic [1:0]  al_s;                   // crossing osc -> ref: OSC edge flag alive_q, two flops
   logic        aclr_q;                 // 1: clears alive_q (one reference period after a sighting)
+  logic        aclr_d;                 // aclr_q one edge later: al_s still holds the old flag
 
   logic        new_req, take, osc_edge, owd_trip, named_ref, fail, cnt_o_done;
   logic [15:0] m_len, cnt_r_nx;
@@ -169,7 +172,7 @@ module jts_fdc (
 
   assign new_req  = (rq_s1 != ack_q);
   assign take     = (wake_cnt >= 6'(TAKE_EDGE - 1));
-  assign osc_edge = al_s[1] && !aclr_q;   // an OSC edge since the last sighting
+  assign osc_edge = al_s[1] && !aclr_q && !aclr_d;   // an OSC edge since the last sighting
   assign owd_trip = !osc_edge && (owd_q == 4'(OWD_LIM - 1));
   assign cnt_r_nx = (cnt_r == 16'hFFFF) ? cnt_r : cnt_r + 16'd1;
   assign o_cnt    = $signed({1'b0, cnt_r}) + 17'(e_q);
@@ -211,6 +214,7 @@ module jts_fdc (
     rc_s <= osc_clr_q ? 2'b00 : {rc_s[0], rch_o};
     al_s <= wclr_q    ? 2'b00 : {al_s[0], alive_q};
     aclr_q <= wclr_q | osc_edge;      // crossing ref -> osc: clears alive_q asynchronously
+    aclr_d <= aclr_q;
     dd_s <= wclr_q    ? 2'b00 : {dd_s[0], rdead_q};
     rq_s0 <= sreq_q;
     rq_s1 <= rq_s0;

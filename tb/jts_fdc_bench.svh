@@ -34,7 +34,7 @@
   localparam real T_REF = 1.0e9 / F_REF;          // ns
   localparam int  L_OSC = 0, L_CLKP = 1, L_REF = 2;
   localparam int  LOG_N = 1 << 17;
-  localparam int  OWD_LIM = 10;                   // the converter's watchdogs (rtl/jts_fdc.sv):
+  localparam int  OWD_LIM = 9;                    // the converter's watchdogs (rtl/jts_fdc.sv):
   localparam int  RWD_P   = 256;                  // reference edges in a row without an OSC
                                                   // edge; prescaled cycles without a reference edge
   localparam real F_MIN = 8.0e3, F_MAX = 3.0e6;   // the oscillator's range (architecture)
@@ -343,6 +343,9 @@
   int  n_conv;
   int  n_to_ref = 0, n_to_osc = 0;     // results from W_r's pair and from W_o's
   int  n_handed = 0;                   // results whose window's clock is not the entry's named one
+  bit  counts_only = 1'b0;             // 1: no ratio check (OSC paused inside the window, so its
+                                       // frequency there has no single value); the counts still
+                                       // checked against the edges
 
   function automatic string conv_id(input int tp, input int tm);
     return $sformatf("f %.1f Hz P %0d M %0d (TRIM_P %0d TRIM_M %0d) N_OSC %0d N_REF %0d",
@@ -447,6 +450,9 @@
       check(n_ref >= lo && n_ref <= hi, cas,
             $sformatf("N_REF %0d, reference edges in W_o %0d..%0d (its pair): %s", n_ref, lo, hi, id));
     end
+    if (ref_pair) n_to_ref++; else n_to_osc++;
+    if (!self_closed && ref_pair != e_on_ref(want)) n_handed++;
+    if (counts_only) return;
     // The true ratio inside the result's window.
     f_o = freq_in(L_OSC, w_a, w_b);
     f_r = freq_in(L_REF, w_a, w_b);
@@ -462,8 +468,6 @@
     check(ref_pair ? (r_true >= 1.0 || n_osc == n_ref) : (r_true <= 1.0 || n_osc == n_ref), cas,
           $sformatf("the result's window is on the faster clock's edges (W_%s, r %.6f): %s",
                     ref_pair ? "r" : "o", r_true, id));
-    if (ref_pair) n_to_ref++; else n_to_osc++;
-    if (!self_closed && ref_pair != e_on_ref(want)) n_handed++;
   endtask
 
   task automatic check_err(input string cas, input string what);

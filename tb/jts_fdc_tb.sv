@@ -396,7 +396,7 @@ module jts_fdc_tb;
 
   // Watchdogs (design review R6, G2, H1). OSC stuck low and high with START raised during the
   // wake: ERR within OWD_LIM to OWD_LIM + 3 reference edges of the take. OSC stopping
-  // mid-conversion: ERR 9 to 12 reference periods after its last edge. CLK_REF stopping after the
+  // mid-conversion: ERR 8 to 12 reference periods after its last edge. CLK_REF stopping after the
   // receipt, at four points: ERR within 256 P raw OSC edges (plus a few of synchroniser) of the
   // last reference edge, BUSY staying high (a register of the reference domain); ERR stays high
   // while the reference is missing, a START raised then included; once it is back, BUSY falls,
@@ -440,7 +440,7 @@ module jts_fdc_tb;
       wait_end(T_REF * 200.0);
       n_ref_edges = count_in(L_REF, t_last, $realtime);
       check_err("wdog", "OSC stopped mid-conversion");
-      check(n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= OWD_LIM + 2, "wdog",
+      check(n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= 12, "wdog",
             $sformatf("OSC stopped mid-conversion: ERR %0d reference edges after its last edge", n_ref_edges));
       osc_force = 0;
     end
@@ -509,6 +509,212 @@ module jts_fdc_tb;
     end
   endtask
 
+  // The trim rule's words for each class's nominal die (+trim_p_C, +trim_m_C from bench fdc: the
+  // rule on the model's readings at 10 and 60 C, as bench macro picks them), and the
+  // calibration word (TRIM_P 3, TRIM_M 15).
+  int cls_tp [0:3], cls_tm [0:3];
+
+  function automatic bit class_words();
+    bit ok;
+    int v;
+    ok = 1'b1;
+    for (int c = 0; c < 3; c++) begin
+      ok &= $value$plusargs($sformatf("trim_p_%0d=%%d", c), v);
+      cls_tp[c] = v;
+      ok &= $value$plusargs($sformatf("trim_m_%0d=%%d", c), v);
+      cls_tm[c] = v;
+    end
+    cls_tp[3] = 3;
+    cls_tm[3] = 15;
+    return ok;
+  endfunction
+
+  // Stops and pauses of the oscillator (design review H1). At each class's trim words (its
+  // nominal die at a random temperature, 0 to 70 C) and at the calibration word (each corner's
+  // die at 10 or 60 C), OSC stops (stuck low or high, alternately) at a random point of the
+  // conversion, from the take to the table's expected end (both windows): a conversion that was
+  // still running then must end in ERR, never DONE, and ERR must come 9 to 12 reference periods
+  // after OSC's last edge. A pause longer than the watchdog's limit (13 to 30 reference periods)
+  // is a stop too. A pause shorter than it (1 to 6 periods, with OSC's period no more than 1.5
+  // reference periods around it) must end in DONE with every count checked against the edges
+  // (the ratio check is left out: the frequency has no single value across a pause).
+  int n_stop_cases = 0, n_done_after_stop = 0, n_short_pauses = 0;
+
+  // One conversion with OSC stopped (mode 1 low, 2 high) at a random point, for pause_t periods
+  // (0: for good). Returns 1 when OSC was stopped while the conversion ran.
+  task automatic stop_run(input string cas, input int corner, input real temp_c, input int tp, input int tm,
+                          input int mode, input real pause_t, output bit stopped);
+    real t_stop, t_last, t_exp;
+    int  n_ref_edges;
+    string what;
+    set_die(corner, temp_c, (corner == 0) ? 1.6 : (corner == 1) ? 1.8 : 2.0, 0.0);
+    t_exp = est_ms(tp, tm, die_hz()) * 1.0e6;
+    en     = 1'b0;
+    start  = 1'b0;
+    trim_p = 2'(tp);
+    trim_m = 4'(tm);
+    #(T_REF * (1.0 + urand()));
+    en = 1'b1;
+    #(T_REF * (36.0 + 4.0 * urand()));
+    n_take = 0;
+    raise_start(T_REF * 10.0);
+    fork
+      wait (n_take == 1);
+      #(T_REF * 10.0);
+    join_any
+    disable fork;
+    t_stop = t_take + t_exp * urand();
+    if (t_stop > $realtime) #(t_stop - $realtime);
+    // A stop case: the conversion still running and its window on oscillator edges not yet
+    // closed (W_o closed itself, or follows W_r down, only on an OSC edge).
+    stopped = (busy === 1'b1 && t_b < 0.0);
+    if (!stopped) begin                      // the windows had ended: not a stop case
+      wait_end(2.2e9);
+      return;
+    end
+    osc_force = mode;
+    t_last = (nlog[L_OSC] > 0) ? tl(L_OSC, nlog[L_OSC] - 1) : t_take;
+    if (mode == 2 && osc_m === 1'b0) t_last = $realtime;   // stuck high: a rising edge now
+    if (pause_t > 0.0) begin
+      fork
+        #(pause_t * T_REF);
+        wait (busy !== 1'b1);
+      join_any
+      disable fork;
+      osc_force = 0;
+    end
+    wait_end(2.2e9);
+    osc_force = 0;
+    if (pause_t > 0.0 && pause_t < 7.0) begin
+      n_short_pauses++;
+      counts_only = 1'b1;
+      check_as_table(cas, tp, tm);
+      counts_only = 1'b0;
+      return;
+    end
+    n_stop_cases++;
+    if (done === 1'b1) n_done_after_stop++;
+    n_ref_edges = count_in(L_REF, t_last, $realtime);
+    if (pause_t > 0.0) what = $sformatf("paused %.1f periods", pause_t);
+    else               what = "stopped";
+    check_err(cas, $sformatf("OSC %s %s after the take (TRIM_P %0d TRIM_M %0d)", what,
+                             (mode == 1) ? "low" : "high", tp, tm));
+    check(done === 1'b1 || pause_t > 0.0 || (n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= 12), cas,
+          $sformatf("ERR %0d reference edges after OSC's last edge (%0d to 12 expected; stopped %s %.3f ms after the take, %.1f Hz, TRIM_P %0d TRIM_M %0d)",
+                    n_ref_edges, OWD_LIM - 1, (mode == 1) ? "low" : "high", (t_stop - t_take) * 1.0e-6, die_hz(), tp, tm));
+  endtask
+
+  task automatic case_stops(input int n_per_class, input int n_cal, input int n_pause);
+    bit  stopped;
+    int  c, tm, n, tries;
+    real t;
+    n_stop_cases      = 0;
+    n_done_after_stop = 0;
+    n_short_pauses    = 0;
+    for (int k = 0; k < 4; k++) begin
+      n = 0;
+      tries = 0;
+      while (n < ((k < 3) ? n_per_class : n_cal) && tries < 400) begin
+        tries++;
+        c = (k < 3) ? k : tries % 3;
+        t = (k < 3) ? 70.0 * urand() : ((tries & 2) ? 60.0 : 10.0);
+        set_die(c, t, (c == 0) ? 1.6 : (c == 1) ? 1.8 : 2.0, 0.0);
+        if (outcome(cls_tp[k], cls_tm[k], die_hz()) != 1) continue;
+        stop_run("stop", c, t, cls_tp[k], cls_tm[k], 1 + (tries & 1), 0.0, stopped);
+        n += stopped;
+      end
+      check(n == ((k < 3) ? n_per_class : n_cal), "stop",
+            $sformatf("word %0d (TRIM_P %0d TRIM_M %0d): %0d stop cases run of %0d", k, cls_tp[k], cls_tm[k], n,
+                      (k < 3) ? n_per_class : n_cal));
+    end
+    // Pauses: shorter and longer than the watchdog's limit, at the classes' words.
+    for (int i = 0; i < n_pause; i++) begin
+      c = i % 3;
+      tries = 0;
+      do begin
+        t = 70.0 * urand();
+        set_die(c, t, (c == 0) ? 1.6 : (c == 1) ? 1.8 : 2.0, 0.0);
+        tries++;
+      end while (tries < 50 && (outcome(cls_tp[c], cls_tm[c], die_hz()) != 1 || die_hz() < 1.5 * F_REF));
+      if (tries < 50) begin
+        stop_run("pause", c, t, cls_tp[c], cls_tm[c], 1 + (i & 1),
+                 (i & 2) ? 13.0 + 17.0 * urand() : 1.0 + 5.0 * urand(), stopped);
+        if (!stopped) i--;                     // ended before the pause: draw again
+      end
+    end
+    $display("stop     %0d stop cases (OSC stopped, or paused past the watchdog's limit, mid-conversion): %0d ended in DONE; %0d short pauses ended in DONE with their counts checked",
+             n_stop_cases, n_done_after_stop, n_short_pauses);
+  endtask
+
+  // START at every half reference period from 0 to 4 after BUSY rose, with new trim words: the
+  // request is received, the conversion restarts with the new words, and its result (the only
+  // DONE) is checked with them (design review H2). The die: 140 kHz; two words with a DONE.
+  task automatic case_start_after_busy();
+    int  tpa, tma, tpb, tmb, n_done0;
+    real e;
+    set_die(1, 27.0, 1.8, 140.0e3);
+    tpa = 0;
+    tma = find_tm(0, 140.0e3, 15.0, 1'b0);
+    tpb = 2;
+    tmb = find_tm(2, 140.0e3, 15.0, 1'b0);
+    check(tma >= 0 && tmb >= 0, "restart", "no two trim words with a DONE at 140 kHz");
+    if (tma < 0 || tmb < 0) return;
+    worst_e = 0.0;
+    for (int k = 0; k <= 8; k++) begin
+      en = 1'b0;
+      trim_p = 2'(tpa);
+      trim_m = 4'(tma);
+      #(T_REF * (1.0 + urand()));
+      en = 1'b1;
+      #(T_REF * (36.0 + urand()));
+      n_take  = 0;
+      n_rcpt  = 0;
+      n_done0 = n_done_mon;
+      raise_start(T_REF * 10.0);
+      #(k * T_REF / 2.0 + 2.0);               // START low 2 ns at the least
+      trim_p = 2'(tpb);
+      trim_m = 4'(tmb);
+      start = 1'b1;
+      #(T_REF * 0.3);
+      start = 1'b0;
+      wait_end(2.2e9);
+      check(n_rcpt == 2 && n_done_mon - n_done0 == 1, "restart",
+            $sformatf("START %0d half periods after BUSY: %0d receipts, %0d DONEs (2 and 1 expected)",
+                      k, n_rcpt, n_done_mon - n_done0));
+      check_result("restart", tpb, tmb, e);
+    end
+    summary("restart", 9);
+  endtask
+
+  // EN low at every half reference period from 0 to 4 after START rose: no conversion follows,
+  // neither before EN falls nor after it rises again (START is low by then) (design review H2).
+  task automatic case_en_after_start();
+    int n_done0;
+    set_die(1, 27.0, 1.8, 140.0e3);
+    for (int k = 0; k <= 8; k++) begin
+      en = 1'b0;
+      trim_p = 2'd0;
+      trim_m = 4'(find_tm(0, 140.0e3, 15.0, 1'b0));
+      #(T_REF * (1.0 + urand()));
+      en = 1'b1;
+      #(T_REF * (36.0 + urand()));
+      n_done0 = n_done_mon;
+      start = 1'b1;
+      #(k * T_REF / 2.0 + 1.0);
+      en = 1'b0;
+      #(T_REF);
+      start = 1'b0;
+      #(T_REF * 2.0);
+      n_take = 0;
+      n_rcpt = 0;
+      en = 1'b1;
+      wait_ref_edges(60);
+      check(n_take == 0 && n_rcpt == 0 && busy === 1'b0 && done === 1'b0 && n_done_mon == n_done0, "enlow",
+            $sformatf("EN low %0d half periods after START: %0d receipts and %0d takes after EN rose again, BUSY %b DONE %b, %0d DONEs",
+                      k, n_rcpt, n_take, busy, done, n_done_mon - n_done0));
+    end
+  endtask
+
   // The slowest healthy die (8 kHz at P = 8: the prescaled cycle is 32 reference cycles) never
   // trips a watchdog, at M = 8 to 1536; the fastest (3 MHz at P = 1) neither. The watchdogs'
   // largest counts are printed against their limits.
@@ -568,6 +774,13 @@ module jts_fdc_tb;
     n_conv = 0; case_k_small();
     n_conv = 0; case_watchdogs();
     n_conv = 0; case_slow_fast();
+    n_conv = 0; case_start_after_busy();
+    case_en_after_start();
+    check(class_words(), "stop", "no +trim_p_C / +trim_m_C for the classes' words: the stop cases cannot run");
+    if (class_words()) case_stops(30, 12, 24);
+    $display("stop_cases = %0d", n_stop_cases);
+    $display("done_after_stop = %0d", n_done_after_stop);
+    $display("done_monitored = %0d", n_done_mon);
     $display("checks = %0d", n_checks);
     $display("failures = %0d", n_fail);
     $finish;
