@@ -186,9 +186,12 @@ def write_deck(run_dir, corner, vdd, process, temp, trim_p, trim_m):
 
 
 def compile_rtl(run_dir):
-    """The converter's RTL compiled for d_cosim into the run folder (jts_top loads jts_fdc.vvp)."""
-    cmd = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-o",
-           os.path.join(run_dir, "jts_fdc.vvp"), os.path.join(ROOT, "rtl", "jts_fdc.sv")]
+    """The converter's RTL compiled for d_cosim into the run folder (jts_top loads jts_fdc.vvp):
+    tb/jts_fdc_cosim.sv (the converter with its N_OSC and N_REF latched while DONE is high, whose
+    header says why) as the top, over rtl/jts_fdc.sv."""
+    cmd = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-s", "jts_fdc_cosim", "-o",
+           os.path.join(run_dir, "jts_fdc.vvp"), os.path.join(ROOT, "tb", "jts_fdc_cosim.sv"),
+           os.path.join(ROOT, "rtl", "jts_fdc.sv")]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasurementError(f"iverilog exited {done.returncode}: {done.stderr.strip()[:400]}")

@@ -5,8 +5,10 @@
 *
 * Needs, in the deck: .include of spice/jts_analog.spice, spice/jts_osc_load.spice and this file,
 * .param vdd (the corner's supply), and the converter compiled for Icarus as jts_fdc.vvp in the
-* folder where ngspice runs (the macro bench, benches/macro.py, compiles it there):
-*     iverilog -g2012 -I rtl -o jts_fdc.vvp rtl/jts_fdc.sv
+* folder where ngspice runs (the macro bench, benches/macro.py, compiles it there), with its
+* co-simulation wrapper as the top (N_OSC and N_REF latched while DONE is high: the wrapper's
+* header says why; the pins here hold their last valid values during a conversion):
+*     iverilog -g2012 -I rtl -s jts_fdc_cosim -o jts_fdc.vvp tb/jts_fdc_cosim.sv rtl/jts_fdc.sv
 * ngspice takes ivlng.so, ivlng.vpi and libvvp.so from its own library folder.
 * One transient per ngspice session: the Icarus simulation can't be restarted (no second tran,
 * no reset and rerun, no loop of temperatures in one session).
