@@ -253,10 +253,10 @@ module jts_fdc (
       end
       owd_q <= (osc_edge || st == S_IDLE || st == S_WAIT) ? 4'd0 : owd_q + 4'd1;
 
-      if (dd_s[1] && st != S_IDLE) begin
-        // The reference was missing (its watchdog tripped): ERR, and any request received
-        // meanwhile is dropped.
-        ack_q     <= rq_s1;
+      if ((dd_s[1] && st != S_IDLE) || (fail && !new_req)) begin
+        // ERR: a fault of the conversion, or the reference was missing (its watchdog tripped),
+        // when any request received meanwhile is dropped.
+        if (dd_s[1]) ack_q <= rq_s1;
         err_q     <= 1'b1;
         busy_q    <= 1'b0;
         osc_clr_q <= 1'b1;
@@ -278,14 +278,6 @@ module jts_fdc (
         wclr_q    <= 1'b0;
         win_r     <= 1'b0;
         st        <= S_WAIT;
-      end else if (fail) begin
-        err_q     <= 1'b1;
-        busy_q    <= 1'b0;
-        osc_clr_q <= 1'b1;
-        wclr_q    <= 1'b1;
-        win_r     <= 1'b0;
-        cnt_r     <= '0;
-        st        <= S_IDLE;
       end else
         case (st)
           S_WAIT:                        // received; the watchdogs run, the wake may not be over

@@ -301,14 +301,18 @@
     disable fork;
   endtask
 
-  // Firmware's request: raise START, hold it until BUSY rises (at most tmax_ns), lower it.
-  task automatic raise_start(input real tmax_ns);
-    start = 1'b1;
+  task automatic wait_busy(input real tmax_ns);
     fork
       wait (busy === 1'b1);
       #(tmax_ns);
     join_any
     disable fork;
+  endtask
+
+  // Firmware's request: raise START, hold it until BUSY rises (at most tmax_ns), lower it.
+  task automatic raise_start(input real tmax_ns);
+    start = 1'b1;
+    wait_busy(tmax_ns);
     start = 1'b0;
   endtask
 

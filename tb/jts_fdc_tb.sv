@@ -289,11 +289,7 @@ module jts_fdc_tb;
     start = 1'b1;
     #0.001;
     check(done === 1'b1, "start", "DONE fell at once with START (it is a register of the reference domain)");
-    fork
-      wait (busy === 1'b1);
-      #(T_REF * 4.0);
-    join_any
-    disable fork;
+    wait_busy(T_REF * 4.0);
     #0.001;
     check(busy === 1'b1 && done === 1'b0, "start",
           $sformatf("START after DONE: BUSY %b DONE %b 3 reference edges on (BUSY up and DONE down on the receipt expected)", busy, done));
@@ -369,11 +365,7 @@ module jts_fdc_tb;
     convert(0, 0, 0);
     check_err("start", "K < 2 before the clear");
     start = 1'b1;
-    fork
-      wait (busy === 1'b1);
-      #(T_REF * 4.0);
-    join_any
-    disable fork;
+    wait_busy(T_REF * 4.0);
     #0.001;
     check(err === 1'b0 && busy === 1'b1, "start", $sformatf("START after ERR: ERR %b BUSY %b on the receipt", err, busy));
     start = 1'b0;
