@@ -371,17 +371,19 @@ module jts_fdc (
 
   // The 4-bit tick changes on every reference edge, so it cannot alias while fewer than 16
   // reference edges fall between two OSC edges (the oscillator watchdog ends slower ones).
+  // The tick's synchroniser and last sample carry no reset: a stale pair after a release reads as
+  // a change, which only restarts the count.
+  always_ff @(posedge osc) begin
+    tk_s1 <= tick_q;                     // crossing ref -> osc: Gray tick, two flops
+    tk_s2 <= tk_s1;
+    tk_s3 <= tk_s2;                      // the previous sample
+  end
+
   always_ff @(posedge osc or negedge wrst_q[1])
     if (!wrst_q[1]) begin
-      tk_s1   <= '0;
-      tk_s2   <= '0;
-      tk_s3   <= '0;
       rwd_q   <= '0;
       rdead_q <= 1'b0;
     end else begin
-      tk_s1 <= tick_q;                   // crossing ref -> osc: Gray tick, two flops
-      tk_s2 <= tk_s1;
-      tk_s3 <= tk_s2;                    // the previous sample
       if (tk_s2 != tk_s3)        rwd_q   <= '0;
       else if (rwd_q != rwd_lim) rwd_q   <= rwd_q + 11'd1;
       else                       rdead_q <= 1'b1;
