@@ -17,14 +17,14 @@ and switch from their schematics; *model* is the real-number model (model/jts_os
 | pin | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 2.0 V, the CPU logic's own supply; 0 V |
-| EN | in | 1: analog powered; 0: powered down (switch off, level-shifter inputs clamped), converter idle |
-| START | in | rising edge: one conversion; taken once the wake sequence has ended (33 reference periods after EN); clears DONE and ERR at once |
+| EN | in | 1: analog powered; 0: powered down (switch off, level-shifter inputs clamped), converter cleared, every request cancelled |
+| START | in | rising edge: one conversion, received on CLK_REF 2 to 3 periods later (BUSY rises, DONE and ERR fall), started once the wake has ended (33 reference periods after EN); hold it, with the trim words, until BUSY rises; a rising edge during a conversion aborts it and starts a new one; none while EN or RST_N is low |
 | CLK_REF | in | 32.768 kHz reference |
 | RST_N | in | asynchronous reset of the converter, active low |
 | TRIM_P[1:0] | in | prescaler P = 1, 2, 4, 8 between OSC and the counters; also the look-up table's row (the die's class) |
 | TRIM_M[3:0] | in | window M = {1, 1.5} x 2^(3 + TRIM_M[3:1]) prescaled cycles (8 to 1536) |
-| BUSY, DONE, ERR | out | converting; result held; no result (dead oscillator or reference, K < 2, overflow) |
-| N_OSC[15:0], N_REF[15:0] | out | prescaled oscillator and reference cycles in the measured window |
+| BUSY, DONE, ERR | out | request received or converting (CLK_REF register); result held (CLK_REF register); no result: no OSC edge for 9 to 12 reference periods, a missing reference (ERR at once, BUSY held until it is back), K < 2, an estimate outside the table, overflow |
+| N_OSC[15:0], N_REF[15:0] | out | prescaled oscillator and reference cycles in the measured window: the converter's counters, frozen at least one reference period before DONE rises and held while it is high (read them after synchronising DONE) |
 | OSC | out | the level-shifted oscillator, for test |
 
 ## Operating conditions
