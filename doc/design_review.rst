@@ -2,8 +2,8 @@ Design review: the project's review table
 =========================================
 
 One line per finding of the design review of the plan (R1-R10), of the second review of the plan
-(S1-S3, its cases 1 to 3), of the review of the first cut (F1-F6) and of the review of the revised
-plan (G1-G6), with the test or run that must show it fixed and where it stands. "Run" names a bench
+(S1-S3, its cases 1 to 3), of the review of the first cut (F1-F6), of the review of the revised
+plan (G1-G6) and of the review of the built specification (H1-H9), with the test or run that must show it fixed and where it stands. "Run" names a bench
 of the sign-off configuration and the corner it ran at; each figure says its view (schematic,
 extracted core or model).
 
@@ -22,8 +22,11 @@ The second review's cases, in brief:
 
 3. The START handshake was undefined: the converter samples START on the reference clock, so a
    poll of DONE right after raising START could read the previous result, and a short pulse could
-   be missed. A rising START now requests one conversion and clears DONE and ERR at once; firmware
-   holds START until BUSY or ERR rises; a START raised during the wake sequence stays pending.
+   be missed. A rising START now requests one conversion (the converter counts START's rising edges,
+   so none is missed); the reference side receives it 2 to 3 periods later, raising BUSY and
+   clearing DONE and ERR on that edge; firmware holds START until BUSY rises; a START raised during
+   the wake sequence is received at once and taken when the wake ends (the review of the built
+   specification, H2 and H3, replaced the earlier rule that cleared DONE and ERR at once).
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +55,11 @@ The second review's cases, in brief:
    * - R5
      - a window started on a common edge loses a count
      - converter's window on slower-clock edges; row typ_conversion within one count
-     - shown: bench fdc (converter RTL around the model, Icarus): counts within one count of the faster counter (worst 0.94) over random ratios on both sides of f_ref and random phases, every trim word and the calibration word, and the assertion that both window edges are slower-clock edges; the converter hands the window to the other clock where the table's named counter counted more (doc/notes); 0 failures in 4731 checks (bench fdc on b005a1d)
+     - shown: bench fdc (converter RTL around the model, Icarus): counts within one count of the faster counter (worst 0.94) over random ratios on both sides of f_ref and random phases, every trim word and the calibration word, and the check that the result's window is on the slower clock's edges; the rebuilt converter (issue of H1-H5) runs both windows at once, one on each clock's edges, and returns the pair of the slower clock's window; bench fdc: 0 failures in 5983 checks (see H1)
    * - R6
      - aborts rest on the stopped clock
      - reset test: missing reference, stopped oscillator, EN and RST_N low mid-window, trim change mid-conversion
-     - shown: both watchdogs built (no OSC edge for 64 reference cycles, seen on the raw OSC; no reference edge for 256 prescaled cycles); the reset test (bench fdc) counts 0 unknown output bits over 569 samples with RST_N and EN low mid-window, a trim change mid-conversion, a missing reference and a stopped oscillator, each followed by a checked conversion; the planted fault osc_watchdog_dead fails row fdc_bench
+     - shown: both watchdogs built (no OSC edge for 9 to 12 reference periods since H1, seen on the raw OSC; no reference edge for 256 prescaled cycles); the reset test (bench fdc) counts 0 unknown output bits over 569 samples with RST_N and EN low mid-window, a trim change mid-conversion, a missing reference and a stopped oscillator, each followed by a checked conversion; the planted fault osc_watchdog_dead fails row fdc_bench
    * - R7
      - the batch curve read past its end points gives false errors
      - measurement-package test with a sample 10 C outside the nominal span
@@ -84,7 +87,7 @@ The second review's cases, in brief:
    * - S3
      - the START handshake was undefined
      - a bench that raises START off the reference's edges, during the wake, and holds it
-     - shown: bench fdc's START cases (raised off the reference's edges, during the wake, held high for a whole conversion, a 3 ns pulse, raised again mid-conversion; DONE and ERR clear at once); bench macro raises START during the wake at every corner on transistors
+     - shown: bench fdc's START cases (raised off the reference's edges, during the wake, held high for a whole conversion, a 3 ns pulse, raised again mid-conversion; DONE and ERR clear on the receipt since H3); bench macro raises START during the wake at every corner on transistors
    * - F1
      - the level shifter is a ratio design that loses edges under mismatch
      - mc at every corner with every sample giving a value (CI); the shifter under mismatch, 200 samples at ss and ff, 0 and 70 C, outside CI and recorded; the same figures at reltol = 1e-3 and the default chgtol as at 1e-4
@@ -116,7 +119,7 @@ The second review's cases, in brief:
    * - G2
      - START taken only after the oscillator domain's release deadlocks on a dead OSC
      - converter bench: OSC stuck low and high, START raised during the wake: ERR within about 70 reference cycles; TRIM_P changed between conversions with OSC running
-     - shown: START is taken with the oscillator domain held clear; bench fdc: OSC stuck low and stuck high with START raised during the wake give ERR on the 64th reference edge after the take; the slowest healthy die (8 kHz at P = 8) never trips a watchdog; TRIM_P changed between conversions with OSC running
+     - shown: START is taken with the oscillator domain held clear; bench fdc: OSC stuck low and stuck high with START raised during the wake give ERR on the 9th reference edge after the take (64th before H1); the slowest healthy die (8 kHz at P = 8) never trips a watchdog; TRIM_P changed between conversions with OSC running
    * - G3
      - the shifter's current left no room for a logic edge, and a starved OSC edge passes every row
      - project row on OSC's 10-90 % transition at every corner; active row
@@ -133,3 +136,31 @@ The second review's cases, in brief:
      - the plan's ring row said HOLD leaves cell 1's OUTN free
      - row ring_hold and the planted fault hold_removed
      - shown: row ring_hold and the planted fault hold_removed in CI
+   * - H1
+     - a stopping oscillator returns DONE with a wrong count
+     - converter bench: OSC stopped at random points of both windows at each class's trim words, at least 100 conversions: 0 DONE; a project row on that count
+     - shown (bench fdc, converter RTL around the model; signoff sim on the issue's commits, and CI): the rebuilt converter runs both windows from one start and ends only after its copy of the oscillator side's gate has fallen, which needs OSC edges; the oscillator watchdog on the raw OSC trips 9 to 12 reference periods after OSC's last edge, from the take to DONE; 114 stop cases (OSC stuck low or high at a random point from the take to the expected end, at the trim rule's words of the ss_cold, tt and ff_hot dies and at the calibration word, and pauses of 13 to 30 reference periods): 0 DONE (rows fdc_done_after_stop, fdc_stop_cases); 12 pauses of 1 to 6 periods end in DONE with their counts checked; the planted fault osc_watchdog_64 (the old 64-cycle limit) fails fdc_done_after_stop
+   * - H2
+     - START is lost or kept stale by timing alone
+     - converter bench: START at every half reference period 0-4 after BUSY, EN low at every half period 0-4 after START: each as the handshake says
+     - shown (bench fdc): START's rising edges are counted in a Gray count clocked by START, read on CLK_REF; START at every half period from 0 to 4 after BUSY with new trim words: received, the conversion restarted, one DONE, with the new words (case restart); EN low at every half period from 0 to 4 after START: no receipt, no take, no DONE after EN rises again (case enlow); a START raised while EN is low is cancelled (reset test)
+   * - H3
+     - DONE and N change on the same edge; DONE and ERR are gates on other domains' flops
+     - converter bench: N constant for a whole reference period before DONE rises and while it is high; the flow times outputs from registers
+     - shown for the bench (bench fdc): BUSY, DONE and N_REF are CLK_REF registers, N_OSC the frozen oscillator counter, ERR the OR of two registers; the bench's monitor checks on every DONE (302 in the run, row fdc_done_monitored) that N_OSC and N_REF last changed at least one reference period before DONE and not while it is high: 0 failures. The flow's part: see H4
+   * - H6
+     - the header's current source is not saturated
+     - bench header prints the source's and inner cascode's VDS at 0, 27, 70 C at every corner: >= 100 mV; mc rerun
+     - open: the analog issue that follows the converter's
+   * - H7
+     - CPU-like supply droops move the reading 8x more than the static line sensitivity says
+     - a project row: the shift under a seeded CPU-like droop pattern at tt and ff_hot <= 0.3 C, designed to 0.1 C
+     - open: the analog issue that follows the converter's
+   * - H8
+     - the product cannot be used from its own documents
+     - `make lut` and `make model` on a fresh clone; the datasheet names a clean commit; `make typ` prints the reading in C
+     - partly: `make lut` runs on a fresh clone (the model runner and the generator make their work folders absolute; a test runs the runner from a relative folder); rtl/jts_fdc_trim.json holds each class's batch-curve coefficients (generated by make lut); `make typ` prints reading_c and reading_error_c (26.804 C, -0.196 C at tt: bench macro, transistors + converter RTL with the model's calibration readings); README states the converter's sequence, outputs' domains and the firmware formula; the datasheet's pin table describes the rebuilt converter. Open: the datasheet and README's results from one clean run, the prerequisites list, PEP 668 outside CI (the analog issue that follows)
+   * - H9
+     - the drawn ring's complementary nets are not equal
+     - the core's bench prints each ring node's extracted capacitance; pairs within 3 %
+     - open: the analog issue that follows the converter's
