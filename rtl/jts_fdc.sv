@@ -48,10 +48,12 @@
 // The prescaler runs while the ring runs (HOLD high), so clk_p is a steady OSC / P in every window.
 //
 // Fail-safe (design review H1). The oscillator watchdog: a flop set by every raw OSC edge, seen by
-// the reference side through two flops and cleared for one reference period after each sighting;
-// 10 reference edges in a row without a sighting (no OSC edge for 9 to 12 reference periods; the
-// slowest healthy oscillator, 8 kHz, is sighted at least every 7) end the conversion with ERR,
-// from the take to DONE. The reference watchdog: a 4-bit Gray tick of the reference, read on the
+// the reference side through two flops (on the third reference edge after the OSC edge) and
+// cleared for one reference period after each sighting (an edge then is not seen; the next two
+// edges ignore the flops, which still hold the flag from before the clear); 9 reference
+// edges in a row without a sighting end the conversion with ERR, from the take to DONE: at most 12
+// reference periods after OSC's last edge. The slowest healthy oscillator, 8 kHz (an edge every
+// 4.1 reference periods), goes at most 7 reference edges without a sighting. The reference watchdog: a 4-bit Gray tick of the reference, read on the
 // raw OSC through two flops; 256 P raw OSC edges with no change set rdead_q, which raises ERR at
 // once (the reference domain cannot move; BUSY stays high until the reference is back). It runs
 // from the receipt, so it also ends a request waiting for the wake. When the reference is back,
@@ -86,7 +88,7 @@ module jts_fdc (
 
   localparam int HOLD_EDGE = 4;    // HOLD rises on this reference edge after EN
   localparam int TAKE_EDGE = 34;   // a request is taken from this edge on (>= 33 periods)
-  localparam int OWD_LIM   = 10;   // oscillator watchdog: reference edges in a row with no OSC edge
+  localparam int OWD_LIM   = 9;    // oscillator watchdog: reference edges in a row with no OSC edge
   localparam int RWD_P     = 256;  // reference watchdog: prescaled cycles with no reference edge
 
   // The next code of a 4-bit Gray count.
@@ -155,8 +157,9 @@ module jts_fdc (
   logic [1:0]  wo_s, es_s, rc_s, dd_s;
   logic [1:0]  al_s;                   // crossing osc -> ref: OSC edge flag alive_q, two flops
   logic        aclr_q;                 // 1: clears alive_q (one reference period after a sighting)
+  logic        aclr_d;                 // aclr_q one edge later: al_s still holds the old flag
 
-  logic        new_req, take, osc_edge, owd_trip, named_ref, err_now;
+  logic        new_req, take, osc_edge, owd_trip, named_ref, fail, cnt_o_done;
   logic [15:0] m_len, cnt_r_nx;
   logic signed [16:0] o_cnt;           // O = F + e_q
   logic [3:0]  kp_nx;
@@ -169,7 +172,7 @@ module jts_fdc (
 
   assign new_req  = (rq_s1 != ack_q);
   assign take     = (wake_cnt >= 6'(TAKE_EDGE - 1));
-  assign osc_edge = al_s[1] && !aclr_q;   // an OSC edge since the last sighting
+  assign osc_edge = al_s[1] && !aclr_q && !aclr_d;   // an OSC edge since the last sighting
   assign owd_trip = !osc_edge && (owd_q == 4'(OWD_LIM - 1));
   assign cnt_r_nx = (cnt_r == 16'hFFFF) ? cnt_r : cnt_r + 16'd1;
   assign o_cnt    = $signed({1'b0, cnt_r}) + 17'(e_q);
@@ -192,10 +195,16 @@ module jts_fdc (
   assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];
   assign named_ref  = dec_q && lut_valid && lut_on_ref;
 
-  // Faults that end a running conversion with ERR (from the take on): no OSC edge, a counter
-  // at its end, K < 2 or an invalid entry, the reference watchdog's flag seen.
-  assign err_now = owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512
-                   || (dec_q && !lut_valid);
+  // Faults that end a running conversion with ERR: no OSC edge for OWD_LIM reference edges, a
+  // counter at its end (the reference counter, e_q, or the oscillator counter when it is read),
+  // K < 2, an invalid entry. crossing osc -> ref: cnt_o is read only once the copy of win_o is
+  // low (its counter frozen, held stable since, two reference edges ago at least).
+  assign cnt_o_done = !wo_s[1] && ((st == S_CLOSE) || (st == S_RUN && go_q && sure_q));
+  assign fail = (st == S_RUN || st == S_CLOSE)
+                && (owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512
+                    || (st == S_RUN && !dec_q && es_s[1] && kp_nx == 4'd0)
+                    || (st == S_RUN && dec_q && !lut_valid)
+                    || (cnt_o_done && cnt_o == 16'hFFFF));
 
   always_ff @(posedge clk_ref) begin
     // Synchronisers of the oscillator domains' flags: cleared (synchronously) while their
@@ -205,6 +214,7 @@ module jts_fdc (
     rc_s <= osc_clr_q ? 2'b00 : {rc_s[0], rch_o};
     al_s <= wclr_q    ? 2'b00 : {al_s[0], alive_q};
     aclr_q <= wclr_q | osc_edge;      // crossing ref -> osc: clears alive_q asynchronously
+    aclr_d <= aclr_q;
     dd_s <= wclr_q    ? 2'b00 : {dd_s[0], rdead_q};
     rq_s0 <= sreq_q;
     rq_s1 <= rq_s0;
@@ -243,20 +253,21 @@ module jts_fdc (
       end
       owd_q <= (osc_edge || st == S_IDLE || st == S_WAIT) ? 4'd0 : owd_q + 4'd1;
 
-      if (dd_s[1] && st != S_IDLE) begin
-        // The reference was missing (its watchdog tripped): ERR, and any request received
-        // meanwhile is dropped.
-        ack_q     <= rq_s1;
+      if ((dd_s[1] && st != S_IDLE) || (fail && !new_req)) begin
+        // ERR: a fault of the conversion, or the reference was missing (its watchdog tripped),
+        // when any request received meanwhile is dropped.
+        if (dd_s[1]) ack_q <= rq_s1;
         err_q     <= 1'b1;
         busy_q    <= 1'b0;
         osc_clr_q <= 1'b1;
-          wclr_q    <= 1'b1;
+        wclr_q    <= 1'b1;
         win_r     <= 1'b0;
         cnt_r     <= '0;
         st        <= S_IDLE;
       end else if (new_req) begin
         // Receipt: latch the trim words, BUSY up, DONE and ERR down, the oscillator domain
-        // cleared (a conversion under way is aborted); the watchdogs restart.
+        // cleared (a conversion under way is aborted); the watchdogs run from here (the
+        // oscillator watchdog counts from the take).
         ack_q     <= rq_s1;
         trim_p_q  <= trim_p;             // crossing pins -> osc: the domain is held clear from
         trim_m_q  <= trim_m;             // this edge until the take, one edge later at least
@@ -264,13 +275,12 @@ module jts_fdc (
         done_q    <= 1'b0;
         err_q     <= 1'b0;
         osc_clr_q <= 1'b1;
-          wclr_q    <= 1'b1;
+        wclr_q    <= 1'b0;
         win_r     <= 1'b0;
         st        <= S_WAIT;
       end else
         case (st)
-          S_WAIT: begin                  // received; the watchdogs run, the wake may not be over
-            wclr_q <= 1'b0;
+          S_WAIT:                        // received; the watchdogs run, the wake may not be over
             if (take) begin              // the take: release the oscillator domain and open
               osc_clr_q <= 1'b0;         // win_r on this edge (r0); the oscillator side's two
               win_r     <= 1'b1;         // flops follow it from the release
@@ -281,18 +291,9 @@ module jts_fdc (
               go_q      <= 1'b0;
               st        <= S_RUN;
             end
-          end
 
           S_RUN:
-            if (err_now || (!dec_q && es_s[1] && kp_nx == 4'd0)) begin
-              err_q     <= 1'b1;
-              busy_q    <= 1'b0;
-              osc_clr_q <= 1'b1;
-                      wclr_q    <= 1'b1;
-              win_r     <= 1'b0;
-              cnt_r     <= '0;
-              st        <= S_IDLE;
-            end else if (!dec_q) begin
+            if (!dec_q) begin
               if (es_s[1]) begin         // the estimation's end seen: F is K
                 kp_q   <= kp_nx;
                 kb_q   <= kb_nx;
@@ -309,17 +310,12 @@ module jts_fdc (
                                          // one reference edge before go_q rises
               if (go_q && sure_q && !wo_s[1]) begin
                 // W_o closed itself and the counts are frozen (cnt_r last moved on the edge
-                // before): W_o's pair, DONE now; cnt_o crossing osc -> ref, held stable since.
-                win_r     <= 1'b0;
-                busy_q    <= 1'b0;
-                          wclr_q    <= 1'b1;
-                st        <= S_IDLE;
-                if (cnt_o == 16'hFFFF) begin
-                  err_q     <= 1'b1;
-                  osc_clr_q <= 1'b1;
-                  cnt_r     <= '0;
-                end else
-                  done_q    <= 1'b1;
+                // before): W_o's pair, DONE now.
+                win_r  <= 1'b0;
+                busy_q <= 1'b0;
+                wclr_q <= 1'b1;
+                done_q <= 1'b1;
+                st     <= S_IDLE;
               end else if (go_q && !sure_q && rc_s[1]) begin
                 win_r <= 1'b0;
                 st    <= S_CLOSE;
@@ -327,28 +323,10 @@ module jts_fdc (
             end
 
           S_CLOSE:                       // win_r is low: wait until the copy of win_o is too
-            if (owd_trip || cnt_r == 16'hFFFF || e_q == 10'sd511 || e_q == -10'sd512) begin
-              err_q     <= 1'b1;
-              busy_q    <= 1'b0;
-              osc_clr_q <= 1'b1;
-                      wclr_q    <= 1'b1;
-              cnt_r     <= '0;
-              st        <= S_IDLE;
-            end else if (!wo_s[1]) begin
-              // Both counters frozen; cnt_o crossing osc -> ref: held stable since win_o fell,
-              // two reference edges ago at least.
-              if (cnt_o == 16'hFFFF) begin
-                err_q     <= 1'b1;
-                busy_q    <= 1'b0;
-                osc_clr_q <= 1'b1;
-                          wclr_q    <= 1'b1;
-                cnt_r     <= '0;
-                st        <= S_IDLE;
-              end else begin
-                if (o_cnt <= $signed({1'b0, cnt_o}))
-                  cnt_r <= o_cnt[15:0];  // W_r's pair: the reference is the slower clock
-                st <= S_LOAD;
-              end
+            if (!wo_s[1]) begin          // both counters frozen
+              if (o_cnt <= $signed({1'b0, cnt_o}))
+                cnt_r <= o_cnt[15:0];    // W_r's pair: the reference is the slower clock
+              st <= S_LOAD;
             end
 
           S_LOAD: begin                  // N_REF changed on the last edge at the latest
@@ -393,17 +371,19 @@ module jts_fdc (
 
   // The 4-bit tick changes on every reference edge, so it cannot alias while fewer than 16
   // reference edges fall between two OSC edges (the oscillator watchdog ends slower ones).
+  // The tick's synchroniser and last sample carry no reset: a stale pair after a release reads as
+  // a change, which only restarts the count.
+  always_ff @(posedge osc) begin
+    tk_s1 <= tick_q;                     // crossing ref -> osc: Gray tick, two flops
+    tk_s2 <= tk_s1;
+    tk_s3 <= tk_s2;                      // the previous sample
+  end
+
   always_ff @(posedge osc or negedge wrst_q[1])
     if (!wrst_q[1]) begin
-      tk_s1   <= '0;
-      tk_s2   <= '0;
-      tk_s3   <= '0;
       rwd_q   <= '0;
       rdead_q <= 1'b0;
     end else begin
-      tk_s1 <= tick_q;                   // crossing ref -> osc: Gray tick, two flops
-      tk_s2 <= tk_s1;
-      tk_s3 <= tk_s2;                    // the previous sample
       if (tk_s2 != tk_s3)        rwd_q   <= '0;
       else if (rwd_q != rwd_lim) rwd_q   <= rwd_q + 11'd1;
       else                       rdead_q <= 1'b1;

@@ -32,12 +32,9 @@ module jts_fdc_tb;
   // ---------------------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------------------
-  int n_handed_ref = 0;
-
   task automatic summary(input string cas, input int n);
-    $display("%-8s %4d conversions, worst ratio error %.3f counts of the faster counter; windows handed over to reference edges %0d, to oscillator edges %0d",
-             cas, n, worst_e, n_to_ref, n_to_osc);
-    n_handed_ref += n_to_ref;
+    $display("%-8s %4d conversions, worst ratio error %.3f counts of the faster counter; results from W_r's pair %0d, from W_o's %0d, against the entry's named counter %0d",
+             cas, n, worst_e, n_to_ref, n_to_osc, n_handed);
     n_to_ref = 0;
     n_to_osc = 0;
   endtask
@@ -252,8 +249,9 @@ module jts_fdc_tb;
                       (t_start - t_en) / T_REF, take_edge));
       check_result("start", tp, tm, e);
     end
-    // Raised just after and just before a reference edge, after the wake: taken on the third
-    // reference edge after it (two synchroniser flops, then the take).
+    // Raised just after and just before a reference edge, after the wake: received on the third
+    // reference edge after it (two synchroniser flops, then the receipt: BUSY), taken on the
+    // fourth.
     for (int i = 0; i < 2; i++) begin
       en = 1'b0;
       #(T_REF * 2.0);
@@ -264,9 +262,10 @@ module jts_fdc_tb;
       k = ref_since_en;
       start = 1'b1;
       wait_busy_or_err(T_REF * 10.0);
-      check(busy === 1'b1 && take_edge - k >= 2 && take_edge - k <= 3, "start",
-            $sformatf("START raised %s a reference edge: taken %0d edges later", i ? "1 ns before" : "1 ns after",
-                      take_edge - k));
+      wait_ref_edges(2);
+      check(busy === 1'b1 && rcpt_edge - k == 3 && take_edge - k == 4, "start",
+            $sformatf("START raised %s a reference edge: received %0d edges later, taken %0d (3 and 4 expected)",
+                      i ? "1 ns before" : "1 ns after", rcpt_edge - k, take_edge - k));
       start = 1'b0;
       wait_end(2.2e9);
       check_result("start", tp, tm, e);
@@ -283,14 +282,17 @@ module jts_fdc_tb;
     wait_ref_edges(100);
     check(n_take == 1 && done === 1'b1 && busy === 1'b0, "start",
           $sformatf("START held high: %0d takes, DONE %b BUSY %b after 100 more periods", n_take, done, busy));
-    // A rising START clears DONE at once.
+    // A rising START clears DONE on the edge that receives it, where BUSY rises (registers).
     start = 1'b0;
     #(T_REF * 3.0);
     check(done === 1'b1, "start", "DONE fell with START");
     start = 1'b1;
     #0.001;
-    check(done === 1'b0, "start", "DONE still high 1 ps after START rose");
-    wait_busy_or_err(T_REF * 10.0);
+    check(done === 1'b1, "start", "DONE fell at once with START (it is a register of the reference domain)");
+    wait_busy(T_REF * 4.0);
+    #0.001;
+    check(busy === 1'b1 && done === 1'b0, "start",
+          $sformatf("START after DONE: BUSY %b DONE %b 3 reference edges on (BUSY up and DONE down on the receipt expected)", busy, done));
     start = 1'b0;
     wait_end(2.2e9);
     check_result("start", tp, tm, e);
@@ -308,8 +310,8 @@ module jts_fdc_tb;
       check(n_take == 1, "start", $sformatf("3 ns START pulse %s the wake: %0d takes", i ? "after" : "during", n_take));
       check_result("start", tp, tm, e);
     end
-    // Raised within the take's clear (1.5 periods after the take): not recorded, as the
-    // converter's comment says; the conversion ends normally, with one take.
+    // Raised again 1.5 periods after the take (a 3 ns pulse): received, it aborts the conversion and
+    // starts a new one (two takes); the second conversion is correct.
     en = 1'b0;
     #(T_REF * 1.5);
     n_take = 0;
@@ -318,17 +320,19 @@ module jts_fdc_tb;
     start = 1'b1;
     wait_busy_or_err(T_REF * 60.0);
     start = 1'b0;
+    wait (n_take == 1);
     #(T_REF * 1.5);
     start = 1'b1;
     #3.0;
     start = 1'b0;
     wait_end(2.2e9);
     wait_ref_edges(8);
-    check(n_take == 1 && busy === 1'b0, "start",
-          $sformatf("START 1.5 periods after the take: %0d takes (comment: not recorded)", n_take));
+    check(n_take == 2 && busy === 1'b0, "start",
+          $sformatf("START 1.5 periods after the take: %0d takes (2 expected: abort and restart)", n_take));
     check_result("start", tp, tm, e);
-    // Raised again mid-conversion: BUSY falls within three reference edges (abort), START is
-    // taken again (restart), and the new conversion's result is correct.
+    // Raised again mid-conversion: received within three reference edges, BUSY stays high, the
+    // conversion restarts (a second take one edge later), and the new conversion's result is
+    // correct.
     for (int i = 0; i < 3; i++) begin
       en = 1'b0;
       #(T_REF * 1.5);
@@ -338,35 +342,32 @@ module jts_fdc_tb;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
+      wait (n_take == 1);
       #(T_REF * (5.0 + 20.0 * i + 3.0 * urand()));
       check(busy === 1'b1, "start", "conversion ended before the second START");
       k = ref_since_en;
       start = 1'b1;
       t0 = $realtime;
       fork
-        wait (busy === 1'b0);
+        wait (n_take == 2);
         #(T_REF * 6.0);
       join_any
       disable fork;
-      check(busy === 1'b0 && ref_since_en - k <= 3 && done === 1'b0, "start",
-            $sformatf("second START: BUSY %b after %0d edges (abort expected within 3), DONE %b",
-                      busy, ref_since_en - k, done));
-      wait_busy_or_err(T_REF * 10.0);
-      check(n_take == 2 && busy === 1'b1 && ref_since_en - k <= 8, "start",
-            $sformatf("second START: %0d takes, BUSY %b, %0d edges after it (restart expected)",
-                      n_take, busy, ref_since_en - k));
+      check(n_take == 2 && busy === 1'b1 && done === 1'b0 && ref_since_en - k <= 4, "start",
+            $sformatf("second START: %0d takes, BUSY %b, DONE %b, %0d edges after it (a restart within 4 expected)",
+                      n_take, busy, done, ref_since_en - k));
       start = 1'b0;
       wait_end(2.2e9);
       check_result("start", tp, tm, e);
     end
-    // A rising START clears ERR at once (ERR from K < 2).
+    // A rising START clears ERR (from K < 2) on the edge that receives it.
     set_die(1, 27.0, 1.8, 1.0e6);
     convert(0, 0, 0);
     check_err("start", "K < 2 before the clear");
     start = 1'b1;
+    wait_busy(T_REF * 4.0);
     #0.001;
-    check(err === 1'b0, "start", "ERR still high 1 ps after START rose");
-    wait_busy_or_err(T_REF * 10.0);
+    check(err === 1'b0 && busy === 1'b1, "start", $sformatf("START after ERR: ERR %b BUSY %b on the receipt", err, busy));
     start = 1'b0;
     wait_end(2.2e9);
     summary("start", n_conv);
@@ -385,12 +386,14 @@ module jts_fdc_tb;
     end
   endtask
 
-  // Watchdogs (design review R6, G2). OSC stuck low and high with START raised during the wake:
-  // ERR within about 70 reference cycles of the take (64 without an OSC edge). OSC stopping
-  // mid-conversion: ERR within about 70 cycles of its last edge. CLK_REF stopping after the take,
-  // at four points: ERR and BUSY low within 256 P prescaled cycles (plus three OSC edges of
-  // synchroniser) of the last reference edge; ERR stays high while it is missing, a START raised
-  // then included; once the reference is back the pending START is taken and converts.
+  // Watchdogs (design review R6, G2, H1). OSC stuck low and high with START raised during the
+  // wake: ERR within OWD_LIM to OWD_LIM + 3 reference edges of the take. OSC stopping
+  // mid-conversion: ERR 8 to 12 reference periods after its last edge. CLK_REF stopping after the
+  // receipt, at four points: ERR within 256 P raw OSC edges (plus a few of synchroniser) of the
+  // last reference edge, BUSY staying high (a register of the reference domain); ERR stays high
+  // while the reference is missing, a START raised then included; once it is back, BUSY falls,
+  // ERR stays and that START is dropped (the reference watchdog ends a pending request); a new
+  // START converts.
   task automatic case_watchdogs();
     int  n_ref_edges, n_osc_edges, P, tm;
     real e, t_last;
@@ -398,9 +401,9 @@ module jts_fdc_tb;
       osc_force = s;
       set_die(1, 27.0, 1.8, 140.0e3);
       convert(0, 4, 0);
-      n_ref_edges = nlog[L_REF];
+      n_ref_edges = count_in(L_REF, t_take, $realtime);
       check_err("wdog", $sformatf("OSC stuck %s", (s == 1) ? "low" : "high"));
-      check(n_ref_edges >= OWD_REF && n_ref_edges <= 70, "wdog",
+      check(n_ref_edges >= OWD_LIM && n_ref_edges <= OWD_LIM + 3, "wdog",
             $sformatf("OSC stuck %s: ERR %0d reference edges after the take", (s == 1) ? "low" : "high",
                       n_ref_edges));
       $display("wdog     OSC stuck %-4s: ERR on reference edge %0d after the take",
@@ -420,14 +423,16 @@ module jts_fdc_tb;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
+      wait (n_take > 0);
       #(T_REF * (1.0 + 6.0 * i + urand()));
       check(busy === 1'b1, "wdog", "the conversion ended before OSC stopped");
       osc_force = 1 + (i & 1);
-      t_last = $realtime;
+      t_last = (nlog[L_OSC] > 0) ? tl(L_OSC, nlog[L_OSC] - 1) : $realtime;
+      if (i & 1) t_last = $realtime;               // stuck high: its last rising edge is now
       wait_end(T_REF * 200.0);
-      n_ref_edges = count_closed(L_REF, t_last, $realtime);
+      n_ref_edges = count_in(L_REF, t_last, $realtime);
       check_err("wdog", "OSC stopped mid-conversion");
-      check(n_ref_edges >= OWD_REF - 4 && n_ref_edges <= 70, "wdog",
+      check(n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= 12, "wdog",
             $sformatf("OSC stopped mid-conversion: ERR %0d reference edges after its last edge", n_ref_edges));
       osc_force = 0;
     end
@@ -450,61 +455,255 @@ module jts_fdc_tb;
       trim_m = 4'(tm);
       #(T_REF * 2.0);
       en = 1'b1;
-      #(T_REF * 2.2);
+      #(T_REF * 40.2);
+      n_take = 0;
       start = 1'b1;
       wait_busy_or_err(T_REF * 60.0);
       start = 1'b0;
-      // the take's own cycle, the estimation, the measured window
+      // the receipt's own cycle (before the take), the estimation, the measured window
       #((i == 0) ? 5.0 : T_REF * (2.0 + 4.0 * i));
       check(busy === 1'b1, "wdog", "the conversion ended before CLK_REF stopped");
       ref_run = 1'b0;
-      t_last  = tl(L_REF, nlog[L_REF] - 1);
-      if (i == 0) t_last = t_take;
+      t_last  = $realtime;
+      if (i > 0) t_last = tl(L_REF, nlog[L_REF] - 1);
       fork
         wait (err === 1'b1);
         #(T_REF * 400.0);
       join_any
       disable fork;
       n_osc_edges = count_closed(L_OSC, t_last + 0.001, $realtime);
-      check(err === 1'b1 && busy === 1'b0 && done === 1'b0, "wdog",
-            $sformatf("CLK_REF stopped (P %0d): DONE %b ERR %b BUSY %b", P, done, err, busy));
-      check(n_osc_edges >= RWD_P * P && n_osc_edges <= RWD_P * P + 8, "wdog",
+      if (i == 0) n_osc_edges = -1;                // no log before the take: not counted
+      check(err === 1'b1 && busy === 1'b1 && done === 1'b0, "wdog",
+            $sformatf("CLK_REF stopped (P %0d): DONE %b ERR %b BUSY %b (ERR, BUSY held high expected)", P, done, err, busy));
+      check(i == 0 || (n_osc_edges >= RWD_P * P && n_osc_edges <= RWD_P * P + 8), "wdog",
             $sformatf("CLK_REF stopped (P %0d): ERR %0d OSC edges after the last reference edge (%0d expected)",
                       P, n_osc_edges, RWD_P * P));
       $display("wdog     CLK_REF stopped %s (P %0d): ERR %0d OSC edges after its last edge",
-               (i == 0) ? "in the take's cycle" : (i == 1) ? "in the estimation" : "in the window", P, n_osc_edges);
+               (i == 0) ? "in the receipt's cycle" : (i == 1) ? "in the estimation" : "in the window", P, n_osc_edges);
       #(T_REF * 20.0);
-      check(err === 1'b1 && busy === 1'b0, "wdog", "ERR fell while CLK_REF is missing");
+      check(err === 1'b1, "wdog", "ERR fell while CLK_REF is missing");
       n_take = 0;
       start  = 1'b1;
       #(T_REF * 3.0);
       start  = 1'b0;
-      check(err === 1'b1, "wdog", "ERR fell with a START while CLK_REF is missing (comment: it stays)");
+      check(err === 1'b1, "wdog", "ERR fell with a START while CLK_REF is missing");
       ref_run = 1'b1;
-      fork
-        wait (busy === 1'b1);
-        #(T_REF * 20.0);
-      join_any
-      disable fork;
-      if (i == 0) begin
-        // stopped inside the take's clear: that START was not recorded (comment), the
-        // reference side ends the conversion with ERR once the reference is back
-        check(n_take == 0 && busy === 1'b0 && err === 1'b1, "wdog",
-              $sformatf("CLK_REF back after a stop in the take's clear: %0d takes, BUSY %b ERR %b (comment: the START then is not recorded, ERR stays)",
-                        n_take, busy, err));
-        start = 1'b1;
-        wait_busy_or_err(T_REF * 10.0);
-        fork
-          wait (busy === 1'b1);
-          #(T_REF * 10.0);
-        join_any
-        disable fork;
-        start = 1'b0;
-        check(n_take == 1 && busy === 1'b1, "wdog", "no take of a START after the reference came back");
-      end else
-        check(n_take == 1 && busy === 1'b1, "wdog", "the START raised while CLK_REF was missing was not taken");
+      wait_ref_edges(20);
+      // A request waiting for its take when the reference stopped may be taken on the first
+      // reference edge back (the watchdog's flag is seen on the second), and is ended by it.
+      check(n_take <= ((i == 0) ? 1 : 0) && busy === 1'b0 && err === 1'b1 && done === 1'b0, "wdog",
+            $sformatf("CLK_REF back: %0d takes, BUSY %b ERR %b DONE %b (the START raised while it was missing dropped, ERR kept)",
+                      n_take, busy, err, done));
+      raise_start(T_REF * 10.0);
+      check(busy === 1'b1, "wdog", "no receipt of a START after the reference came back");
       wait_end(2.2e9);
       check_as_table("wdog", i, tm);
+    end
+  endtask
+
+  // The trim rule's words for each class's nominal die (+trim_p_C, +trim_m_C from bench fdc: the
+  // rule on the model's readings at 10 and 60 C, as bench macro picks them), and the
+  // calibration word (TRIM_P 3, TRIM_M 15).
+  int cls_tp [0:3], cls_tm [0:3];
+
+  function automatic bit class_words();
+    bit ok;
+    int v;
+    ok = 1'b1;
+    for (int c = 0; c < 3; c++) begin
+      ok &= $value$plusargs($sformatf("trim_p_%0d=%%d", c), v);
+      cls_tp[c] = v;
+      ok &= $value$plusargs($sformatf("trim_m_%0d=%%d", c), v);
+      cls_tm[c] = v;
+    end
+    cls_tp[3] = 3;
+    cls_tm[3] = 15;
+    return ok;
+  endfunction
+
+  // Stops and pauses of the oscillator (design review H1). At each class's trim words (its
+  // nominal die at a random temperature, 0 to 70 C) and at the calibration word (each corner's
+  // die at 10 or 60 C), OSC stops (stuck low or high, alternately) at a random point of the
+  // conversion, from the take to the table's expected end (both windows): a conversion that was
+  // still running then must end in ERR, never DONE, and ERR must come 9 to 12 reference periods
+  // after OSC's last edge. A pause longer than the watchdog's limit (13 to 30 reference periods)
+  // is a stop too. A pause shorter than it (1 to 6 periods, with OSC's period no more than 1.5
+  // reference periods around it) must end in DONE with every count checked against the edges
+  // (the ratio check is left out: the frequency has no single value across a pause).
+  int n_stop_cases = 0, n_done_after_stop = 0, n_short_pauses = 0;
+
+  // One conversion with OSC stopped (mode 1 low, 2 high) at a random point, for pause_t periods
+  // (0: for good). Returns 1 when OSC was stopped while the conversion ran.
+  task automatic stop_run(input string cas, input int corner, input real temp_c, input int tp, input int tm,
+                          input int mode, input real pause_t, output bit stopped);
+    real t_stop, t_last, t_exp;
+    int  n_ref_edges;
+    string what;
+    set_die(corner, temp_c, (corner == 0) ? 1.6 : (corner == 1) ? 1.8 : 2.0, 0.0);
+    t_exp = est_ms(tp, tm, die_hz()) * 1.0e6;
+    en     = 1'b0;
+    start  = 1'b0;
+    trim_p = 2'(tp);
+    trim_m = 4'(tm);
+    #(T_REF * (1.0 + urand()));
+    en = 1'b1;
+    #(T_REF * (36.0 + 4.0 * urand()));
+    n_take = 0;
+    raise_start(T_REF * 10.0);
+    fork
+      wait (n_take == 1);
+      #(T_REF * 10.0);
+    join_any
+    disable fork;
+    t_stop = t_take + t_exp * urand();
+    if (t_stop > $realtime) #(t_stop - $realtime);
+    // A stop case: the conversion still running and its window on oscillator edges not yet
+    // closed (W_o closed itself, or follows W_r down, only on an OSC edge).
+    stopped = (busy === 1'b1 && t_b < 0.0);
+    if (!stopped) begin                      // the windows had ended: not a stop case
+      wait_end(2.2e9);
+      return;
+    end
+    osc_force = mode;
+    t_last = (nlog[L_OSC] > 0) ? tl(L_OSC, nlog[L_OSC] - 1) : t_take;
+    if (mode == 2 && osc_m === 1'b0) t_last = $realtime;   // stuck high: a rising edge now
+    if (pause_t > 0.0) begin
+      fork
+        #(pause_t * T_REF);
+        wait (busy !== 1'b1);
+      join_any
+      disable fork;
+      osc_force = 0;
+    end
+    wait_end(2.2e9);
+    osc_force = 0;
+    if (pause_t > 0.0 && pause_t < 7.0) begin
+      n_short_pauses++;
+      counts_only = 1'b1;
+      check_as_table(cas, tp, tm);
+      counts_only = 1'b0;
+      return;
+    end
+    n_stop_cases++;
+    if (done === 1'b1) n_done_after_stop++;
+    n_ref_edges = count_in(L_REF, t_last, $realtime);
+    if (pause_t > 0.0) what = $sformatf("paused %.1f periods", pause_t);
+    else               what = "stopped";
+    check_err(cas, $sformatf("OSC %s %s after the take (TRIM_P %0d TRIM_M %0d)", what,
+                             (mode == 1) ? "low" : "high", tp, tm));
+    check(done === 1'b1 || pause_t > 0.0 || (n_ref_edges >= OWD_LIM - 1 && n_ref_edges <= 12), cas,
+          $sformatf("ERR %0d reference edges after OSC's last edge (%0d to 12 expected; stopped %s %.3f ms after the take, %.1f Hz, TRIM_P %0d TRIM_M %0d)",
+                    n_ref_edges, OWD_LIM - 1, (mode == 1) ? "low" : "high", (t_stop - t_take) * 1.0e-6, die_hz(), tp, tm));
+  endtask
+
+  task automatic case_stops(input int n_per_class, input int n_cal, input int n_pause);
+    bit  stopped;
+    int  c, tm, n, tries;
+    real t;
+    n_stop_cases      = 0;
+    n_done_after_stop = 0;
+    n_short_pauses    = 0;
+    for (int k = 0; k < 4; k++) begin
+      n = 0;
+      tries = 0;
+      while (n < ((k < 3) ? n_per_class : n_cal) && tries < 400) begin
+        tries++;
+        c = (k < 3) ? k : tries % 3;
+        t = (k < 3) ? 70.0 * urand() : ((tries & 2) ? 60.0 : 10.0);
+        set_die(c, t, (c == 0) ? 1.6 : (c == 1) ? 1.8 : 2.0, 0.0);
+        if (outcome(cls_tp[k], cls_tm[k], die_hz()) != 1) continue;
+        stop_run("stop", c, t, cls_tp[k], cls_tm[k], 1 + (tries & 1), 0.0, stopped);
+        n += stopped;
+      end
+      check(n == ((k < 3) ? n_per_class : n_cal), "stop",
+            $sformatf("word %0d (TRIM_P %0d TRIM_M %0d): %0d stop cases run of %0d", k, cls_tp[k], cls_tm[k], n,
+                      (k < 3) ? n_per_class : n_cal));
+    end
+    // Pauses: shorter and longer than the watchdog's limit, at the classes' words.
+    for (int i = 0; i < n_pause; i++) begin
+      c = i % 3;
+      tries = 0;
+      do begin
+        t = 70.0 * urand();
+        set_die(c, t, (c == 0) ? 1.6 : (c == 1) ? 1.8 : 2.0, 0.0);
+        tries++;
+      end while (tries < 50 && (outcome(cls_tp[c], cls_tm[c], die_hz()) != 1 || die_hz() < 1.5 * F_REF));
+      if (tries < 50) begin
+        stop_run("pause", c, t, cls_tp[c], cls_tm[c], 1 + (i & 1),
+                 (i & 2) ? 13.0 + 17.0 * urand() : 1.0 + 5.0 * urand(), stopped);
+        if (!stopped) i--;                     // ended before the pause: draw again
+      end
+    end
+    $display("stop     %0d stop cases (OSC stopped, or paused past the watchdog's limit, mid-conversion): %0d ended in DONE; %0d short pauses ended in DONE with their counts checked",
+             n_stop_cases, n_done_after_stop, n_short_pauses);
+  endtask
+
+  // START at every half reference period from 0 to 4 after BUSY rose, with new trim words: the
+  // request is received, the conversion restarts with the new words, and its result (the only
+  // DONE) is checked with them (design review H2). The die: 140 kHz; two words with a DONE.
+  task automatic case_start_after_busy();
+    int  tpa, tma, tpb, tmb, n_done0;
+    real e;
+    set_die(1, 27.0, 1.8, 140.0e3);
+    tpa = 0;
+    tma = find_tm(0, 140.0e3, 15.0, 1'b0);
+    tpb = 2;
+    tmb = find_tm(2, 140.0e3, 15.0, 1'b0);
+    check(tma >= 0 && tmb >= 0, "restart", "no two trim words with a DONE at 140 kHz");
+    if (tma < 0 || tmb < 0) return;
+    worst_e = 0.0;
+    for (int k = 0; k <= 8; k++) begin
+      en = 1'b0;
+      trim_p = 2'(tpa);
+      trim_m = 4'(tma);
+      #(T_REF * (1.0 + urand()));
+      en = 1'b1;
+      #(T_REF * (36.0 + urand()));
+      n_take  = 0;
+      n_rcpt  = 0;
+      n_done0 = n_done_mon;
+      raise_start(T_REF * 10.0);
+      #(k * T_REF / 2.0 + 2.0);               // START low 2 ns at the least
+      trim_p = 2'(tpb);
+      trim_m = 4'(tmb);
+      start = 1'b1;
+      #(T_REF * 0.3);
+      start = 1'b0;
+      wait_end(2.2e9);
+      check(n_rcpt == 2 && n_done_mon - n_done0 == 1, "restart",
+            $sformatf("START %0d half periods after BUSY: %0d receipts, %0d DONEs (2 and 1 expected)",
+                      k, n_rcpt, n_done_mon - n_done0));
+      check_result("restart", tpb, tmb, e);
+    end
+    summary("restart", 9);
+  endtask
+
+  // EN low at every half reference period from 0 to 4 after START rose: no conversion follows,
+  // neither before EN falls nor after it rises again (START is low by then) (design review H2).
+  task automatic case_en_after_start();
+    int n_done0;
+    set_die(1, 27.0, 1.8, 140.0e3);
+    for (int k = 0; k <= 8; k++) begin
+      en = 1'b0;
+      trim_p = 2'd0;
+      trim_m = 4'(find_tm(0, 140.0e3, 15.0, 1'b0));
+      #(T_REF * (1.0 + urand()));
+      en = 1'b1;
+      #(T_REF * (36.0 + urand()));
+      n_done0 = n_done_mon;
+      start = 1'b1;
+      #(k * T_REF / 2.0 + 1.0);
+      en = 1'b0;
+      #(T_REF);
+      start = 1'b0;
+      #(T_REF * 2.0);
+      n_take = 0;
+      n_rcpt = 0;
+      en = 1'b1;
+      wait_ref_edges(60);
+      check(n_take == 0 && n_rcpt == 0 && busy === 1'b0 && done === 1'b0 && n_done_mon == n_done0, "enlow",
+            $sformatf("EN low %0d half periods after START: %0d receipts and %0d takes after EN rose again, BUSY %b DONE %b, %0d DONEs",
+                      k, n_rcpt, n_take, busy, done, n_done_mon - n_done0));
     end
   endtask
 
@@ -530,12 +729,12 @@ module jts_fdc_tb;
         check_as_table(side ? "fast" : "slow", 3 * (1 - side), tm);
         n_done += (done === 1'b1);
       end
-      check(owd_max < OWD_REF - 1, side ? "fast" : "slow",
-            $sformatf("the oscillator watchdog reached %0d of %0d", owd_max, OWD_REF));
+      check(owd_max < OWD_LIM - 1, side ? "fast" : "slow",
+            $sformatf("the oscillator watchdog reached %0d of %0d", owd_max, OWD_LIM));
       check(rwd_max < RWD_P * ((side == 0) ? 8 : 1) - 1, side ? "fast" : "slow",
             $sformatf("the reference watchdog reached %0d of %0d", rwd_max, RWD_P * ((side == 0) ? 8 : 1)));
       $display("%s     %s: %0d of 4 conversions DONE, the rest the table's ERR; largest oscillator-watchdog count %0d of %0d reference cycles, reference-watchdog count %0d of %0d OSC edges",
-               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", n_done, owd_max, OWD_REF,
+               side ? "fast" : "slow", side ? "3 MHz at P = 1" : "8 kHz at P = 8", n_done, owd_max, OWD_LIM,
                rwd_max, RWD_P * ((side == 0) ? 8 : 1));
       summary(side ? "fast" : "slow", 4);
     end
@@ -549,7 +748,7 @@ module jts_fdc_tb;
       // ratios, and the window's hand-over to reference edges must have run.
       n_conv = 0; case_rand(24);
       n_conv = 0; case_near(24, 1.0);
-      check(n_handed_ref > 0, "handover", "no window was handed over to reference edges");
+      check(n_handed > 0, "handover", "no result came from the window of the clock that the entry did not name");
       // the slowest and fastest dies through whole conversions, where the product table may
       // give them no entry (its rows per TRIM_P follow the dies each class serves)
       n_conv = 0; case_slow_fast();
@@ -567,6 +766,13 @@ module jts_fdc_tb;
     n_conv = 0; case_k_small();
     n_conv = 0; case_watchdogs();
     n_conv = 0; case_slow_fast();
+    n_conv = 0; case_start_after_busy();
+    case_en_after_start();
+    check(class_words(), "stop", "no +trim_p_C / +trim_m_C for the classes' words: the stop cases cannot run");
+    if (class_words()) case_stops(30, 12, 24);
+    $display("stop_cases = %0d", n_stop_cases);
+    $display("done_after_stop = %0d", n_done_after_stop);
+    $display("done_monitored = %0d", n_done_mon);
     $display("checks = %0d", n_checks);
     $display("failures = %0d", n_fail);
     $finish;
