@@ -141,8 +141,10 @@ datasheet: py-deps $(FDC_VVP) $(CORE_GDS)
 # takes rtl/ as it stands through synthesis, floorplan, placement, clock tree and routing into an
 # empty build/flow/, then benches/flow.py prints the routed design's DRC and antenna violations,
 # the worst slack over the slow and fast corners, unconstrained endpoints, area, leakage and the
-# energy of one conversion (about 12 minutes of wall time on 2 cores). Phony, like every target
-# named after a folder (flow/), or make finds it up to date and never runs it (design review H4).
+# energy of one conversion (8 to 13 minutes of wall time on 2 cores: 8.0 and 12.8 in two runs of
+# bench flow on this branch, the detailed router's iterations making most of the difference).
+# Phony, like every target named after a folder (flow/), or make finds it up to date and never
+# runs it (design review H4).
 flow: py-deps
 	signoff sim $(CONFIG) flow
 
