@@ -277,6 +277,9 @@ module jts_fdc (
         osc_clr_q <= 1'b1;
         wclr_q    <= 1'b0;
         win_r     <= 1'b0;
+        dec_q     <= 1'b0;               // the decision's flops cleared one edge before the
+        sure_q    <= 1'b0;               // take at the least, so that go_q (go_s's input) is low
+        go_q      <= 1'b0;               // when the oscillator domain is released
         st        <= S_WAIT;
       end else
         case (st)
@@ -286,9 +289,6 @@ module jts_fdc (
               win_r     <= 1'b1;         // flops follow it from the release
               cnt_r     <= '0;
               e_q       <= '0;
-              dec_q     <= 1'b0;
-              sure_q    <= 1'b0;
-              go_q      <= 1'b0;
               st        <= S_RUN;
             end
 
