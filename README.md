@@ -116,7 +116,7 @@ commit 3908beb (`bash .ci/run` on a clean clone: `signoff run signoff/jalthermos
 | powered-down current (powered_down_current) | - | - | 0.10 nA | <= 2.0 nA |
 | ring start, held edges (ring_start, ring_hold) | 1, 0 | 1, 0 | 1, 0 | = 1, 0 |
 | OSC's 10-90 % transition into the converter's input (osc_transition) | 0.69 ns | 0.42 ns | 0.33 ns | <= 1.5 ns |
-| conversion error (conversion_typical, conversion; transistors + RTL) | 0.085 counts | 0.687 counts | 0.031 counts | <= 1 count |
+| conversion error (conversion_typical, conversion; transistors + RTL) | 0.085 counts | 0.687 counts | 0.031 counts | <= 1 count (the converter before its rebuild and before the trim rule's words: the rebuilt converter's are below) |
 | its counts N_OSC / N_REF, trim P / M, BUSY to DONE | 105 / 335, 1 / 64, 10.6 ms | 440 / 113, 1 / 128, 3.57 ms | 407 / 57, 4 / 64, 1.86 ms | - |
 | core area (jts_core.toml) | | 505.8 um2 | | budget 5,000 um2 |
 
@@ -131,16 +131,54 @@ flow metrics):
 |---|---|---|---|---|
 | model's f against the extracted core, 0/27/70 C (model_agreement) | 0.12 % | 0.30 % | 0.13 % | <= 2 % |
 | model's S against the extracted core (model_s_error) | 0.96 % | 1.76 % | 0.52 % | <= 1 % (pending) |
-| resolution spread, model + converter RTL (resolution_spread) | 24.8 % | 18.4 % | 20.1 % | <= 25 % |
-| longest conversion, model + converter RTL (conversion_time) | 7.77 ms | 7.34 ms | 7.50 ms | <= 10 ms |
+| resolution spread, model + converter RTL (resolution_spread; the converter before its rebuild) | 24.8 % | 18.4 % | 20.1 % | <= 25 % |
+| longest conversion, model + converter RTL (conversion_time; the converter before its rebuild) | 7.77 ms | 7.34 ms | 7.50 ms | <= 10 ms |
 | trim words of the corner's die (TRIM_P / TRIM_M) | 0 / 4 | 1 / 7 | 2 / 9 | - |
 | calibration reading at 10 C, model + RTL | 681 ms | 199 ms | 67 ms | reported |
 | noise estimate: period jitter; temperature noise of a conversion | 1590 ppm; 4.1 mK | 1576 ppm; 3.4 mK | 1129 ppm; 4.9 mK | reported |
 
-Converter (RTL; once): bench fdc 0 failures in 4731 checks, reset test 0 unknown output bits over
-569 samples; flow (routed, slow and fast, 5 % derate): 0 violations, setup slack 296.8 ns, hold
-slack 0.115 ns, power 19.2 uW, 20,024 um2 of cells on a 30,426 um2 die (budget 15,000 um2:
-pending). The whole CI run: 1547 s, 100.3 core-minutes.
+The converter before its rebuild (RTL; once; CI run of 6bee2fc): bench fdc 0 failures in 4731
+checks, reset test 0 unknown output bits over 569 samples; flow: 0 violations, setup slack 296.8
+ns, hold slack 0.115 ns, power 19.2 uW at the SDC's clock rates, 20,024 um2 of cells on a 30,426
+um2 die. The whole CI run: 1547 s, 100.3 core-minutes.
+
+### The rebuilt converter (design review H1-H5)
+
+From the CI run of 4543603 (`bash .ci/run` on a clean clone with an empty HOME: exit 0; pytest
+142 passed; `signoff run signoff/jalthermosc.toml` SIGNOFF OPEN, 33 of 34 spec items, the open one
+model_s_error (pending), 4 of 4 faults caught; `signoff/jts_core.toml` SIGNOFF PASS; make test
+1509 s on this 8-core machine, 78.5 core-minutes of benches as `.ci/run` counts them, the flow's
+own two threads counted once: it reports 14.7 core-minutes of its 9.4 minutes). View in each line.
+
+| figure (row) | ss_cold | tt | ff_hot | limit |
+|---|---|---|---|---|
+| conversion error (conversion_typical, conversion; transistors + converter RTL) | 0.495 counts | 0.094 counts | 0.234 counts | <= 1 count |
+| its counts N_OSC / N_REF, trim P / M (bench macro) | 55 / 176, 1 / 32 | 269 / 138, 2 / 96 | 500 / 70, 4 / 192 | - |
+| firmware's reading of that conversion (bench macro; calibration readings and batch curve from the model) | -0.09 C at 0 C | 26.80 C at 27 C | 70.14 C at 70 C | reported |
+| resolution spread (resolution_spread; model + converter RTL) | 21.9 % | 18.7 % | 18.9 % | <= 25 % |
+| the same, dies scaled by 2^(k/8) (resolution_spread_scaled) | 23.3 % | 18.7 % | 18.9 % | <= 25 % |
+| longest conversion (conversion_time; model + converter RTL) | 7.74 ms | 7.28 ms | 7.43 ms | <= 10 ms |
+| one conversion at the corner's frequency and words (bench flow's simulation, converter RTL) | 5.73 ms | 4.44 ms | 2.37 ms | reported |
+| its dynamic power (bench flow: routed converter, the conversion's activity, Liberty ss_n40C_1v60 / tt_025C_1v80 / ff_100C_1v95) | 0.233 uW | 0.746 uW | 4.32 uW | reported |
+| the converter's energy of that conversion, dynamic and leakage | 1.34 nJ | 3.34 nJ | 40.7 nJ (leakage at 100 C) | reported |
+
+- Converter RTL (bench fdc, once): 0 failures in 5,983 checks; 114 conversions with OSC stopped or
+  paused past the watchdog's limit while the window ran, 0 of them DONE; 302 DONEs watched by the
+  monitor of N against DONE; reset test 0 unknown output bits over 569 samples, 0 failures in 363
+  checks; the SoC model (model/jts_top_model.sv) read by firmware's sequence: 0 failures in 64
+  checks. Planted faults osc_watchdog_dead and osc_watchdog_64 caught.
+- Flow (routed converter, the kit's slow and fast Liberty, 5 % derate): 0 violations, setup slack
+  318.9 ns, hold slack 0.101 ns, 0 unconstrained endpoints, no crossing without its own bound, the
+  largest bus skew 13.3 ns against bounds of a source period; 11,159 um2 of the converter's cells
+  (270 um2 of tap cells beside them) on a 16,990 um2 die (architecture budget 12,000 um2 of cells).
+- Leakage of the routed converter (report_power; the kit has no 70 C Liberty): 4.92 nW at
+  tt_025C_1v80, 1,483 nW at tt_100C_1v80, 12,845 nW at ff_100C_1v95, against the analog part's
+  0.10 nA powered down (ff_hot).
+- Energy of one conversion at tt, converter and analog: 3.34 nJ (converter, above) and 0.25 nJ of
+  the analog part (its active current of 31.3 nA at 1.8 V, bench active, over the 4.44 ms
+  conversion: arithmetic on the two benches' figures, not a simulation of both at once).
+- Not met: the issue's "resolution spread no worse at any corner" at tt (18.72 % against 18.36 %:
+  one count at 49 C; doc/notes, the tt resolution spread one count wider).
 
 The datasheet (`doc/datasheet.md`, made by `make datasheet` from one whole sign-off run) has every
 row's figure per corner with its view and plots; the committed one comes from the sign-off run of
