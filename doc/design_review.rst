@@ -148,6 +148,14 @@ The second review's cases, in brief:
      - DONE and N change on the same edge; DONE and ERR are gates on other domains' flops
      - converter bench: N constant for a whole reference period before DONE rises and while it is high; the flow times outputs from registers
      - shown for the bench (bench fdc): BUSY, DONE and N_REF are CLK_REF registers, N_OSC the frozen oscillator counter, ERR the OR of two registers; the bench's monitor checks on every DONE (302 in the run, row fdc_done_monitored) that N_OSC and N_REF last changed at least one reference period before DONE and not while it is high: 0 failures. The flow's part: see H4
+   * - H4
+     - the flow command does nothing, and the SDC leaves crossings and prescaled clocks untimed
+     - `make fdc` runs the flow; the flow's rows with the new SDC; its report of unconstrained endpoints is empty
+     - shown (CI run of 4543603, bench flow): flow is .PHONY (`make -n fdc` runs the bench, then the flow); the SDC has a generated clock for each prescaler tap into the mux and one mux clock a tap, physically exclusive; every crossing has set_max_delay -ignore_clock_latency of one destination period with its hold check removed (OpenSTA has neither set_bus_skew nor -datapath_only: each bus's skew bound is recorded and measured in the bench's OpenSTA sessions, largest 13.3 ns against a source period); OSC's input transition from the shifter's 1.5 ns 10-90 % (1.125 ns at the Liberty's 20-80 %); outputs timed from registers; 0 violations, setup slack 318.9 ns, hold slack 0.101 ns, 0 unconstrained endpoints (project row flow_unconstrained_endpoints), no crossing path without its own bound
+   * - H5
+     - the converter is 40 times the analog core and leaks orders of magnitude more
+     - bench flow: area <= 12,000 um2 of cells; leakage at tt and at the hottest Liberty corner and energy per conversion at the macro's clock rates printed
+     - shown for the area, reported for the rest (CI run of 4543603, bench flow): 11,159 um2 of the converter's cells (141 flops after synthesis: two 16-bit counters that serve both windows, a 5-bit K snapshot, a 10-bit up/down count of the two windows' offset, no capture registers or subtractors); leakage 4.92 nW at tt 25 C, 1,483 nW at tt 100 C, 12,845 nW at ff 100 C 1.95 V (the kit has no 70 C Liberty); one conversion at each corner's frequency and trim words with the activity of its own simulation: 0.233 / 0.746 / 4.32 uW dynamic, 1.34 / 3.34 / 40.7 nJ (ss_cold / tt / ff_hot); the always-on leakage at hot is still far above the analog part's 0.10 nA powered down: firmware that drops EN between readings does not remove it (the converter stays powered)
    * - H6
      - the header's current source is not saturated
      - bench header prints the source's and inner cascode's VDS at 0, 27, 70 C at every corner: >= 100 mV; mc rerun
