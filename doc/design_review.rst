@@ -155,7 +155,7 @@ The second review's cases, in brief:
    * - H5
      - the converter is 40 times the analog core and leaks orders of magnitude more
      - bench flow: area <= 12,000 um2 of cells; leakage at tt and at the hottest Liberty corner and energy per conversion at the macro's clock rates printed
-     - shown for the area, reported for the rest (CI run of 4543603, bench flow): 11,159 um2 of the converter's cells (141 flops after synthesis: two 16-bit counters that serve both windows, a 5-bit K snapshot, a 10-bit up/down count of the two windows' offset, no capture registers or subtractors); leakage 4.92 nW at tt 25 C, 1,483 nW at tt 100 C, 12,845 nW at ff 100 C 1.95 V (the kit has no 70 C Liberty); one conversion at each corner's frequency and trim words with the activity of its own simulation: 0.233 / 0.746 / 4.32 uW dynamic, 1.34 / 3.34 / 40.7 nJ (ss_cold / tt / ff_hot); the always-on leakage at hot is still far above the analog part's 0.10 nA powered down: firmware that drops EN between readings does not remove it (the converter stays powered)
+     - shown for the area, reported for the rest (CI run of 4543603, bench flow): 11,159 um2 of the converter's cells (141 flops in a plain Yosys synthesis of the RTL, 104 of them with a reset: two 16-bit counters that serve both windows, a 5-bit K snapshot, a 10-bit up/down count of the two windows' offset, no capture registers or subtractors); leakage 4.92 nW at tt 25 C, 1,483 nW at tt 100 C, 12,845 nW at ff 100 C 1.95 V (the kit has no 70 C Liberty); one conversion at each corner's frequency and trim words with the activity of its own simulation: 0.233 / 0.746 / 4.32 uW dynamic, 1.34 / 3.34 / 40.7 nJ (ss_cold / tt / ff_hot); the always-on leakage at hot is still far above the analog part's 0.10 nA powered down: firmware that drops EN between readings does not remove it (the converter stays powered)
    * - H6
      - the header's current source is not saturated
      - bench header prints the source's and inner cascode's VDS at 0, 27, 70 C at every corner: >= 100 mV; mc rerun
