@@ -15,23 +15,10 @@
 # with report_power's totals in report_power.json. Any error stops the session with a non-zero
 # exit.
 
-foreach var {JTS_ODB JTS_LIB JTS_RCX JTS_SDC JTS_OUT JTS_VCD JTS_SCOPE JTS_OSC_HZ JTS_TRIM_P} {
-    if {![info exists ::env($var)] || $::env($var) eq ""} { error "power.tcl: $var is not set" }
-}
+source [file join [file dirname [info script]] routed.tcl]
+jts_env power.tcl {JTS_ODB JTS_LIB JTS_RCX JTS_SDC JTS_OUT JTS_VCD JTS_SCOPE JTS_OSC_HZ JTS_TRIM_P}
 set out $::env(JTS_OUT)
-file mkdir $out
-
-read_liberty $::env(JTS_LIB)
-read_db $::env(JTS_ODB)
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(JTS_RCX)
-write_spef $out/jts_fdc.spef
-read_spef $out/jts_fdc.spef
-
-set ::clock_tree_built 1
-read_sdc $::env(JTS_SDC)
-read_spef $out/jts_fdc.spef
+jts_read_routed $out
 
 # The conversion's clocks. CLK_REF is the SDC's 32.768 kHz already. OSC runs at the corner's
 # frequency (its taps and mux clocks follow it, being generated from it), and the prescaled

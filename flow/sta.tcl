@@ -10,24 +10,10 @@
 # the registers' mean clock arrival), runs the constraints' own checks (flow/checks.tcl) and prints
 # "name = value" lines that the bench reads. Any error stops the session with a non-zero exit.
 
-foreach var {JTS_ODB JTS_LIB JTS_RCX JTS_SDC JTS_OUT} {
-    if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta.tcl: $var is not set" }
-}
+source [file join [file dirname [info script]] routed.tcl]
+jts_env sta.tcl {JTS_ODB JTS_LIB JTS_RCX JTS_SDC JTS_OUT}
 set out $::env(JTS_OUT)
-file mkdir $out
-
-read_liberty $::env(JTS_LIB)
-read_db $::env(JTS_ODB)
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(JTS_RCX)
-write_spef $out/jts_fdc.spef
-read_spef $out/jts_fdc.spef
-
-set ::clock_tree_built 1
-read_sdc $::env(JTS_SDC)
-# The SDC's set_load comes after the first read of the parasitics: read them again.
-read_spef $out/jts_fdc.spef
+jts_read_routed $out
 
 write_sdc -no_timestamp $out/as_read.sdc
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 > $out/setup.rpt
