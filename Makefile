@@ -101,12 +101,15 @@ test: py-test-deps $(FDC_VVP) $(CORE_GDS)
 
 # The real-number model's fit: bench modelfit (the transistors at 5, 20, 35, 50 and 65 C and at 1.6,
 # 1.8, 2.0 V at 35 C) at each corner, then model/fit.py writes model/jts_osc_coeffs.svh (committed,
-# generated). Bench model (in `make test`) checks the model against the transistors at 0, 27, 70 C.
+# generated), then `make lut` regenerates the look-up table and trim rule from the new model. Last,
+# bench model (in `make test` too) checks the model against the transistors at 0, 27, 70 C: make
+# exits non-zero when a row of it is missed (model_s_error is, and stands in signoff/pending), after
+# the generated files are written.
 MODEL_OUT := build/model
 model: model-fit
+	$(MAKE) lut
 	rm -rf $(MODEL_OUT)-check
 	signoff sim $(CONFIG) model --corner ss_cold,tt,ff_hot -j 3 --out $(MODEL_OUT)-check
-	$(MAKE) lut
 
 # The fit alone (make model's first half; the planted fault header_source_narrow's build).
 model-fit: py-deps $(CORE_GDS)

@@ -227,7 +227,8 @@ it imports):
 More: `make corners` (the twelve macro runs, table in `build/corners/corners.md`), `make mc` (30
 fixed-seed mismatch samples at each corner), `make layout` (the core's drawing, its sign-off, then
 `make typ` and `make mc` on the extracted core; `make layout-gds` only draws), `make model` (bench
-modelfit at each corner, the fit into `model/jts_osc_coeffs.svh`, bench model, then `make lut`),
+modelfit at each corner, the fit into `model/jts_osc_coeffs.svh`, `make lut`, then bench model,
+which makes it exit non-zero while the row model_s_error stays missed, as signoff/pending says),
 `make lut` (the look-up table, trim rule and the generator's report `build/lut/report.md` from the
 model), `make resolution` (bench resolution at each corner), `make fdc` (the converter's
 self-checking bench and reset test in Icarus, then the OpenROAD flow), `make datasheet` (one whole
