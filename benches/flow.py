@@ -168,15 +168,20 @@ def antennas(out):
     return int(nets[0]), int(pins[0])
 
 
+def routed_env(lib, rc, out):
+    """The variables of an OpenSTA session on the routed design (flow/routed.tcl): the final
+    database, the Liberty corner lib with its OpenRCX rules rc, the SDC, the output folder."""
+    return {"JTS_ODB": need(os.path.join(RESULTS, "6_final.odb")),
+            "JTS_LIB": need(LIB.format(lib)), "JTS_RCX": need(RCX.format(rc)),
+            "JTS_SDC": need(os.path.join(ROOT, "flow", "jts_fdc.sdc")), "JTS_OUT": out}
+
+
 def corner_timing(corner, out):
     lib, rc = CORNERS[corner]
     cdir = os.path.join(out, corner)
     os.makedirs(cdir, exist_ok=True)
     text = openroad(os.path.join(ROOT, "flow", "sta.tcl"), os.path.join(cdir, "sta.log"),
-                    {"JTS_ODB": need(os.path.join(RESULTS, "6_final.odb")),
-                     "JTS_LIB": need(LIB.format(lib)), "JTS_RCX": need(RCX.format(rc)),
-                     "JTS_SDC": need(os.path.join(ROOT, "flow", "jts_fdc.sdc")),
-                     "JTS_OUT": cdir})
+                    routed_env(lib, rc, cdir))
     return figures(text, ["setup_slack_ns", "hold_slack_ns", "setup_endpoints_failing",
                           "hold_endpoints_failing", "electrical_violations",
                           "check_setup_lines", "unconstrained_endpoints",
@@ -402,12 +407,9 @@ def power_session(pdir, tag, lib, rc, conv):
     cdir = os.path.join(pdir, tag)
     os.makedirs(cdir, exist_ok=True)
     text = openroad(os.path.join(ROOT, "flow", "power.tcl"), os.path.join(cdir, "power.log"),
-                    {"JTS_ODB": need(os.path.join(RESULTS, "6_final.odb")),
-                     "JTS_LIB": need(LIB.format(lib)), "JTS_RCX": need(RCX.format(rc)),
-                     "JTS_SDC": need(os.path.join(ROOT, "flow", "jts_fdc.sdc")),
-                     "JTS_OUT": cdir, "JTS_VCD": need(conv["netlist_vcd"]),
-                     "JTS_SCOPE": "/".join(VCD_SCOPE), "JTS_OSC_HZ": f"{conv['f_osc']:.9g}",
-                     "JTS_TRIM_P": str(conv["trim_p"])})
+                    dict(routed_env(lib, rc, cdir), JTS_VCD=need(conv["netlist_vcd"]),
+                         JTS_SCOPE="/".join(VCD_SCOPE), JTS_OSC_HZ=f"{conv['f_osc']:.9g}",
+                         JTS_TRIM_P=str(conv["trim_p"])))
     got = figures(text, ["annotated_pins", "pins", "tie_pins", "registers",
                          "registers_not_annotated", "ports_not_annotated",
                          "pins_default_activity"], f"{cdir}/power.log")
