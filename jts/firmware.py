@@ -27,7 +27,6 @@ from .trim import BatchCurve
 F_REF_HZ = 32768.0
 PRESCALERS = (1, 2, 4, 8)      # P = 2^TRIM_P
 COUNT_MAX = 0xFFFF             # N_OSC and N_REF are 16 bits; the converter saturates there
-CAL_C = (10.0, 60.0)           # the calibration temperatures
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 TRIM_JSON = os.path.join(ROOT, "rtl", "jts_fdc_trim.json")
 
@@ -85,5 +84,4 @@ def reading_c(n_osc, n_ref, prescaler, f10_hz, f60_hz, cls, curves):
     x, x10, x60 = math.log(f), math.log(f10), math.log(f60)
     g = BatchCurve(coef, 0.0, x10, x60)
     g.check_monotonic(min(x, x10), max(x, x60))        # raises: no reading
-    g_x, g10, g60 = (float(v) for v in g(np.array([x, x10, x60])))
-    return CAL_C[0] + (CAL_C[1] - CAL_C[0]) * (g_x - g10) / (g60 - g10)
+    return float(g.two_point(x, x10, x60))

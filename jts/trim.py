@@ -72,6 +72,14 @@ class BatchCurve:
                 f"(f {np.exp(lo):.5g} to {np.exp(hi):.5g} Hz){where}"
             )
 
+    def two_point(self, lnf, lnf10, lnf60):
+        """The two-point trim onto G: T_hat = 10 + 50 (G(ln f) - G(ln f10)) / (G(ln f60) - G(ln f10)),
+        with f10 and f60 the die's own readings at the trim temperatures."""
+        g_a, g_b = (float(v) for v in self(np.array([lnf10, lnf60], dtype=float)))
+        if g_b == g_a:
+            raise MeasurementError("the readings at 10 and 60 C read the same on G: no two-point trim")
+        return TRIM_C[0] + (TRIM_C[1] - TRIM_C[0]) * (self(lnf) - g_a) / (g_b - g_a)
+
     def extrapolation(self, lnf):
         """(C, ln f): how far the farthest point lies outside the nominal's span."""
         x = np.asarray(lnf, dtype=float)
@@ -113,10 +121,7 @@ def read_sample(curve, temps_c, freqs_hz):
     lnf = np.log(f)
     curve.check_monotonic(min(curve.lnf_lo, lnf.min()), max(curve.lnf_hi, lnf.max()))
     g = curve(lnf)
-    g_a, g_b = g[t == TRIM_C[0]][0], g[t == TRIM_C[1]][0]
-    if g_b == g_a:
-        raise MeasurementError("sample reads the same at 10 and 60 C: no two-point trim")
-    t_hat = TRIM_C[0] + (TRIM_C[1] - TRIM_C[0]) * (g - g_a) / (g_b - g_a)
+    t_hat = curve.two_point(lnf, lnf[t == TRIM_C[0]][0], lnf[t == TRIM_C[1]][0])
     error = t_hat - t
     untrimmed = g - t
     extrap_c, extrap_lnf = curve.extrapolation(lnf)
