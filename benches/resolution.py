@@ -5,23 +5,27 @@ res_spread_pct and conv_time_max_ms; the design review, R1, R2 and F4; the model
 
 signoff runs it once a corner, in $SIGNOFF_DIR, with $SIGNOFF_CORNER and $SIGNOFF_VDD set. The
 corner's die is the model's nominal die at the corner (model/jts_osc_model.sv, its coefficients
-for the corner, at the corner's supply); the project's row on R1 adds the same die with f scaled
-by 2^(k/8), k = 1..7. For each die, in Icarus (tb/jts_fdc_res_tb.sv, rtl/jts_fdc.sv):
+for the corner, at the corner's supply). The project's rows add the same die with f scaled by
+2^(k/32), k = -16..31 (0.71 to 1.96 times the nominal die's f: no die is the nominal one), of
+which the dies 2^(k/8), k = 0..7, are the design review R1's set. For each die, in Icarus
+(tb/jts_fdc_res_tb.sv, rtl/jts_fdc.sv):
 1. the two calibration readings, at 10 and 60 C with the calibration word (P = 8, M = 1536):
    f10, f60 = 8 N_OSC / N_REF x 32768 Hz;
 2. the trim rule (jts/lut.py with the generated constants of rtl/jts_fdc_trim.json) picks TRIM_P
    and TRIM_M from the two readings;
 3. one conversion at each whole degree from 0 to 70 C with those trim words, each with its own
-   fixed-seed starting phase of the oscillator and of EN against the reference.
+   fixed-seed starting phase of the oscillator and of EN against the reference (each die its own
+   seeded stream, so that a die's phases do not depend on which other dies run).
 r(T) = 1 / (N_fast S(T)), N_fast the larger of N_OSC and N_REF, S(T) = d ln f / dT of the model
 at the corner (from f at T - 0.5 and T + 0.5 C); res_spread_pct = 100 max |r / 0.1 C - 1| over the
 71 conversions; conv_time_max_ms the longest from START's rising edge to DONE's.
 
 Prints, for the nominal die: res_spread_pct, conv_time_max_ms, its trim words, its worst
-temperature, its calibration readings' resolution and time; over the eight dies:
-res_spread_scaled_pct, conv_time_scaled_max_ms and conversions_failed (jobs without DONE, or
-with ERR). A nominal conversion without DONE, or with ERR, leaves its figure unmade: the bench
-exits 1.
+temperature, its calibration readings' resolution and time; over R1's eight dies:
+res_spread_scaled_pct and conv_time_scaled_max_ms; over all 48 dies: res_spread_dies_pct,
+conv_time_dies_max_ms and the worst die's scale res_dies_worst_scale; conversions_failed (jobs of
+any die without DONE, or with ERR). Each die's trim words and figures go to stderr. A nominal
+conversion without DONE, or with ERR, leaves its figure unmade: the bench exits 1.
 """
 
 import json
@@ -42,7 +46,8 @@ from jts.errors import MeasurementError  # noqa: E402
 from jts.resolution import res_spread_pct, resolution_c  # noqa: E402
 
 TEMPS = tuple(float(t) for t in range(0, 71))    # each whole degree, the specification
-SCALES = lut.SCALES                              # 2^(k/8), k = 0..7; k = 0 is the nominal die
+DIES_K = tuple(range(-16, 32))                   # f scaled by 2^(k/32); k = 0 is the nominal die
+R1_K = tuple(range(0, 32, 4))                    # 2^(k/8), k = 0..7: the design review R1's dies
 S_STEP_C = 0.5
 SEED = 20261222
 CAL_TIMEOUT_MS = 2000.0
@@ -87,13 +92,30 @@ def conversions(work, vvp, jobs, timeout_ms, tag):
     return got
 
 
+def phases(corner, k, n):
+    """n (oscillator phase, EN delay in ns) pairs of die k at the corner: its own seeded stream."""
+    rng = np.random.default_rng([SEED, corner, k + 64])
+    return [(float(rng.random()), float(rng.random() * 1e4)) for _ in range(n)]
+
+
+def worst(figures, keys):
+    """(largest spread, longest time, key of the largest spread) over the dies in keys that have
+    figures; None when none has."""
+    have = [k for k in keys if k in figures]
+    if not have:
+        return None
+    kw = max(have, key=lambda k: figures[k][0])
+    return figures[kw][0], max(figures[k][1] for k in have), kw
+
+
 def main():
     work = signoff_env("SIGNOFF_DIR")
     corner_name = signoff_env("SIGNOFF_CORNER")
     corner = oscmodel.corner_index(corner_name)
     vdd = float(signoff_env("SIGNOFF_VDD"))
     rule = rule_of()
-    rng = np.random.default_rng(SEED + corner)
+    scale = {k: 2.0 ** (k / 32) for k in DIES_K}
+    ph = {k: phases(corner, k, len(lut.CAL_TEMPS) + len(TEMPS)) for k in DIES_K}
 
     vvp = os.path.join(work, "jts_fdc_res_tb.vvp")
     run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-I", os.path.join(ROOT, "model"),
@@ -107,82 +129,93 @@ def main():
                      for i in range(len(TEMPS))])
 
     # 1. calibration readings
-    cal_jobs = [(corner, vdd, sc, t, lut.CAL_TRIM_P, lut.CAL_TRIM_M, float(rng.random()),
-                 float(rng.random() * 1e4)) for sc in SCALES for t in lut.CAL_TEMPS]
+    cal_jobs = [(corner, vdd, scale[k], t, lut.CAL_TRIM_P, lut.CAL_TRIM_M) + ph[k][j]
+                for k in DIES_K for j, t in enumerate(lut.CAL_TEMPS)]
     cal = conversions(work, vvp, cal_jobs, CAL_TIMEOUT_MS, "calibration")
-    trims, failed = [], 0
-    for i, sc in enumerate(SCALES):
+    trims, failed = {}, 0
+    for i, k in enumerate(DIES_K):
         (d10, e10, o10, r10, t10), (d60, e60, o60, r60, t60) = cal[2 * i], cal[2 * i + 1]
         if not (d10 and d60 and not e10 and not e60 and r10 > 0 and r60 > 0):
-            if sc == 1.0:
+            if k == 0:
                 raise MeasurementError(f"{corner_name}: the nominal die's calibration reading ended "
-                                       f"without DONE or with ERR (10 C: {cal[0]}, 60 C: {cal[1]})")
-            trims.append(None)
+                                       f"without DONE or with ERR (10 C: {cal[2 * i]}, 60 C: {cal[2 * i + 1]})")
+            print(f"die 2^({k}/32): a calibration reading ended without DONE or with ERR "
+                  f"(10 C: {cal[2 * i]}, 60 C: {cal[2 * i + 1]})", file=sys.stderr)
             failed += 2
             continue
         f10 = 8 * o10 / r10 * lut.F_REF
         f60 = 8 * o60 / r60 * lut.F_REF
         cls, tp, tm = rule.pick(f10, f60)
-        trims.append((tp, tm, f10, f60, rule.names[cls]))
-        if sc == 1.0:
+        trims[k] = (tp, tm, rule.names[cls])
+        if k == 0:
             emit("cal_freq_10c_hz", f10)
             emit("cal_freq_60c_hz", f60)
             for t, (o, r, ms) in zip(lut.CAL_TEMPS, ((o10, r10, t10), (o60, r60, t60))):
                 emit(f"cal_resolution_{t:g}c_mc", 1e3 * resolution_c([max(o, r)], [sens[int(t)]])[0])
                 emit(f"cal_time_{t:g}c_ms", ms)
 
-    # 2. one conversion at each whole degree, every die
+    # 2. one conversion at each whole degree, every die that has its trim words
     jobs, owner = [], []
-    for i, sc in enumerate(SCALES):
-        if trims[i] is None:
+    for k in DIES_K:
+        if k not in trims:
             continue
-        tp, tm = trims[i][:2]
-        for t in TEMPS:
-            jobs.append((corner, vdd, sc, t, tp, tm, float(rng.random()), float(rng.random() * 1e4)))
-            owner.append(i)
+        tp, tm = trims[k][:2]
+        for j, t in enumerate(TEMPS):
+            jobs.append((corner, vdd, scale[k], t, tp, tm) + ph[k][len(lut.CAL_TEMPS) + j])
+            owner.append(k)
     got = conversions(work, vvp, jobs, CONV_TIMEOUT_MS, "conversions")
 
-    spread, longest = {}, {}
-    for i, sc in enumerate(SCALES):
-        rows = [g for g, o in zip(got, owner) if o == i]
+    figures = {}
+    for k in DIES_K:
+        rows = [g for g, o in zip(got, owner) if o == k]
         if not rows:
             continue
-        ok = [(k, g) for k, g in enumerate(rows) if g[0] and not g[1]]
+        ok = [(j, g) for j, g in enumerate(rows) if g[0] and not g[1]]
         bad = len(rows) - len(ok)
         failed += bad
-        if sc == 1.0:
+        if k == 0:
             if bad:
-                k, g = next((k, g) for k, g in enumerate(rows) if not (g[0] and not g[1]))
-                raise MeasurementError(f"{corner_name}: the nominal die's conversion at {TEMPS[k]:g} C "
+                j, g = next((j, g) for j, g in enumerate(rows) if not (g[0] and not g[1]))
+                raise MeasurementError(f"{corner_name}: the nominal die's conversion at {TEMPS[j]:g} C "
                                        f"ended without DONE or with ERR ({g})")
             n_fast = np.array([max(g[2], g[3]) for g in rows], float)
             r = resolution_c(n_fast, sens)
-            worst = int(np.argmax(np.abs(r / 0.1 - 1)))
+            w = int(np.argmax(np.abs(r / 0.1 - 1)))
             emit("res_spread_pct", res_spread_pct(r))
             emit("conv_time_max_ms", max(g[4] for g in rows))
-            emit("res_worst_temp_c", TEMPS[worst])
-            emit("res_worst_mc", 1e3 * r[worst])
+            emit("res_worst_temp_c", TEMPS[w])
+            emit("res_worst_mc", 1e3 * r[w])
             emit("res_min_mc", 1e3 * float(r.min()))
             emit("res_max_mc", 1e3 * float(r.max()))
-            emit("trim_p", trims[i][0])
-            emit("trim_m", trims[i][1])
+            emit("trim_p", trims[k][0])
+            emit("trim_m", trims[k][1])
             np.savetxt(os.path.join(work, "resolution_nominal.csv"),
                        np.column_stack([TEMPS, [g[2] for g in rows], [g[3] for g in rows],
                                         [g[4] for g in rows], 100 * sens, 1e3 * r]),
                        delimiter=",", header="temp_c,n_osc,n_ref,time_ms,sens_pct_per_c,res_mc",
                        comments="", fmt="%.6g")
+        if bad:
+            print(f"die 2^({k}/32): {bad} of {len(rows)} conversions ended without DONE or with ERR",
+                  file=sys.stderr)
         if ok:
-            idx = [k for k, _ in ok]
+            idx = [j for j, _ in ok]
             r = resolution_c(np.array([max(g[2], g[3]) for _, g in ok], float), sens[idx])
-            spread[i] = res_spread_pct(r)
-            longest[i] = max(g[4] for _, g in ok)
-    for i, sc in enumerate(SCALES):
-        if i in spread:
-            tp, tm = trims[i][:2]
-            print(f"scale 2^({i}/8): TRIM_P {tp}, TRIM_M {tm}, class {trims[i][4]}: "
-                  f"spread {spread[i]:.2f} %, longest {longest[i]:.3f} ms", file=sys.stderr)
-    emit("res_spread_scaled_pct", max(spread.values()))
-    emit("conv_time_scaled_max_ms", max(longest.values()))
+            w = int(np.argmax(np.abs(r / 0.1 - 1)))
+            figures[k] = (res_spread_pct(r), max(g[4] for _, g in ok), TEMPS[idx[w]])
+    for k in DIES_K:
+        if k in figures:
+            tp, tm, cls = trims[k]
+            sp, ms, tw = figures[k]
+            print(f"die 2^({k}/32) = {scale[k]:.4f}: class {cls}, TRIM_P {tp}, TRIM_M {tm}: "
+                  f"spread {sp:.2f} % (at {tw:g} C), longest {ms:.3f} ms", file=sys.stderr)
+    for tag, keys in (("scaled", R1_K), ("dies", DIES_K)):
+        got_w = worst(figures, keys)
+        if got_w is None:
+            raise MeasurementError(f"{corner_name}: no die of the {tag} set has a conversion with DONE")
+        emit(f"res_spread_{tag}_pct", got_w[0])
+        emit(f"conv_time_{tag}_max_ms", got_w[1])
+        if tag == "dies":
+            emit("res_dies_worst_scale", scale[got_w[2]])
     emit("conversions_failed", failed)
 
 
