@@ -48,12 +48,10 @@ RTL = [os.path.join(ROOT, "rtl", "jts_fdc.sv"), os.path.join(ROOT, "model", "jts
 INCLUDES = [os.path.join(ROOT, d) for d in ("rtl", "model", "tb")]
 
 
-
 def trim_plusargs(run_dir):
     """+trim_p_C=N +trim_m_C=N of each model corner C's nominal die at the corner's supply: the trim
     rule on the model's frequencies at the calibration temperatures (as bench macro)."""
-    from resolution import rule_of
-    rule = rule_of(os.path.join(ROOT, "rtl", "jts_fdc_trim.json"))
+    rule = lut.load_rule(os.path.join(ROOT, "rtl", "jts_fdc_trim.json"))
     names = sorted(oscmodel.CORNERS, key=oscmodel.CORNERS.get)
     pts = [(oscmodel.CORNERS[n], t, oscmodel.CORNER_VDD[n]) for n in names for t in lut.CAL_TEMPS]
     f = [feq for feq, _ in oscmodel.model_freqs(os.path.join(run_dir, "model"), pts, periods=0)]

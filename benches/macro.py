@@ -76,9 +76,8 @@ def model_die(run_dir, process, vdd, temps):
 def trim_words(run_dir, process, vdd):
     """(TRIM_P, TRIM_M, class name, f10, f60) of the trim rule for the nominal die's readings at 10
     and 60 C."""
-    from resolution import rule_of
     f10, f60 = model_die(run_dir, process, vdd, lut.CAL_TEMPS)
-    rule = rule_of(TRIM_JSON)
+    rule = lut.load_rule(TRIM_JSON)
     cls, trim_p, trim_m = rule.pick(f10, f60)
     return trim_p, trim_m, rule.names[cls], f10, f60
 

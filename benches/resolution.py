@@ -28,7 +28,6 @@ any die without DONE, or with ERR). Each die's trim words and figures go to stde
 conversion without DONE, or with ERR, leaves its figure unmade: the bench exits 1.
 """
 
-import json
 import math
 import os
 import re
@@ -61,15 +60,6 @@ def run(cmd, cwd, what):
     if p.returncode != 0:
         raise MeasurementError(f"{what} exited {p.returncode}: {(p.stderr or p.stdout).strip()[-800:]}")
     return p.stdout
-
-
-def rule_of(path=TRIM_JSON):
-    try:
-        d = json.load(open(path))
-        return lut.TrimRule(d["classes"], d["trim_p"], d["slope_per_c"], d["rise70"], d["k_min"],
-                            d["half"])
-    except (OSError, ValueError, KeyError) as e:
-        raise MeasurementError(f"{path}: the trim rule's constants can't be read ({e})") from None
 
 
 def conversions(work, vvp, jobs, timeout_ms, tag):
@@ -113,7 +103,7 @@ def main():
     corner_name = signoff_env("SIGNOFF_CORNER")
     corner = oscmodel.corner_index(corner_name)
     vdd = float(signoff_env("SIGNOFF_VDD"))
-    rule = rule_of()
+    rule = lut.load_rule(TRIM_JSON)
     scale = {k: 2.0 ** (k / 32) for k in DIES_K}
     ph = {k: phases(corner, k, len(lut.CAL_TEMPS) + len(TEMPS)) for k in DIES_K}
 

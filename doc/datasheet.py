@@ -127,8 +127,12 @@ def per_corner(run):
     put("model S error (0, 27, 70 C)", "%", md + " against transistors", "model", "s_error_pct")
     put("resolution spread, 0 to 70 C", "%", md + " + converter RTL", "resolution", "res_spread_pct")
     put("longest conversion, 0 to 70 C", "ms", md + " + converter RTL", "resolution", "conv_time_max_ms")
-    put("resolution spread, f scaled by 2^(k/8)", "%", md + " + converter RTL", "resolution",
+    put("resolution spread, f scaled by 2^(k/8), k = 0..7", "%", md + " + converter RTL", "resolution",
         "res_spread_scaled_pct")
+    put("resolution spread, f scaled by 2^(k/32), k = -16..31", "%", md + " + converter RTL",
+        "resolution", "res_spread_dies_pct")
+    put("longest conversion, f scaled by 2^(k/32), k = -16..31", "ms", md + " + converter RTL",
+        "resolution", "conv_time_dies_max_ms")
     put("conversion error (one conversion)", "counts", rt, "macro", "conversion_err_counts")
     put("conversion time (BUSY to DONE)", "ms", rt, "macro", "conv_time_ms")
     put("period jitter (estimate)", "ppm", "extracted core, .noise", "noise", "est_period_jitter_ppm")
@@ -284,7 +288,7 @@ def write(run, stamp):
         ("START", "in", "rising edge: one conversion, received on CLK_REF 2 to 3 periods later (BUSY rises, DONE and ERR fall), started once the wake has ended (33 reference periods after EN); hold it, with the trim words, until BUSY rises; a rising edge during a conversion aborts it and starts a new one; none while EN or RST_N is low"),
         ("CLK_REF", "in", "32.768 kHz reference"),
         ("RST_N", "in", "asynchronous reset of the converter, active low"),
-        ("TRIM_P[1:0]", "in", "prescaler P = 1, 2, 4, 8 between OSC and the counters; also the look-up table's row (the die's class)"),
+        ("TRIM_P[1:0]", "in", "prescaler P = 1, 2, 4, 8 between OSC and the counters; with TRIM_M, the look-up table's entries (the pair that the trim rule gives the die's group)"),
         ("TRIM_M[3:0]", "in", "window M = {1, 1.5} x 2^(3 + TRIM_M[3:1]) prescaled cycles (8 to 1536)"),
         ("BUSY, DONE, ERR", "out", "request received or converting (CLK_REF register); result held (CLK_REF register); no result: no OSC edge for 9 to 12 reference periods, a missing reference (ERR at once, BUSY held until it is back), K < 2, an estimate outside the table, overflow"),
         ("N_OSC[15:0], N_REF[15:0]", "out", "prescaled oscillator and reference cycles in the measured window: the converter's counters, frozen at least one reference period before DONE rises and held while it is high (read them after synchronising DONE)"),
@@ -322,23 +326,38 @@ def write(run, stamp):
                       "untrimmed spread, 3 sigma (C)"])
     L += ["", "![trimmed error](datasheet_trim_error.png)", ""]
     L += ["## Frequency against temperature", "", "![f against temperature](datasheet_freq.png)", ""]
+    served = rule["served_scale"]
     L += ["## Resolution and conversion time", "",
           "One conversion at each whole degree from 0 to 70 C at each corner (model + converter RTL),",
           "each die trimmed by the trim rule below from its own calibration readings. The resolution is",
           "r = 1 / (N_fast S), N_fast the larger of the two counts; the target is 0.1 C.", "",
-          "![resolution and conversion time](datasheet_resolution.png)", ""]
+          f"Dies served: the table and trim rule serve every die whose f is {served[0]:.3f} to {served[1]:.3f} times",
+          "its class's nominal die's (the corner's model die) at every temperature. Bench resolution runs the",
+          "nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each with one fixed-seed",
+          "start phase a degree (the rows above). The generator's own reckoning over every start phase (K",
+          "either way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives",
+          "these worst deviations of r from 0.1 C over the served dies, which a conversion at a phase that",
+          "the bench does not draw can reach:", ""]
+    L += table([(n, f"{rule['served_worst_pct'][i]:.1f}", f"{rule['served_longest_ms'][i]:.2f}")
+                for i, n in enumerate(rule["classes"])],
+               ["class", "worst deviation over the served dies (%)", "longest conversion (ms)"])
+    L += ["", "![resolution and conversion time](datasheet_resolution.png)", ""]
     L += ["## Trim procedure", "",
           f"1. At 10 C and at 60 C, convert with the calibration word TRIM_P = {rule['calibration_word']['trim_p']}, "
           f"TRIM_M = {rule['calibration_word']['trim_m']} (P = 8, M = 1536); f10, f60 = 8 N_OSC / N_REF x 32768 Hz. "
           "Keep both readings for the two-point trim.",
-          "2. s = ln(f60 / f10) / 50. The die's class is the one whose slope lies nearest s; it gives TRIM_P.",
-          "3. f70 = f60 exp(rise70 ln(f60 / f10)) with the class's rise70; TRIM_M is the smallest window M "
-          "(of the class's half step h, where h is fixed) with M P 32768 / f70 >= K_MIN.",
-          "4. Temperature: T = G(ln f) trimmed to the two readings (the batch curve of the die's class).", ""]
-    L += table([(n, rule["trim_p"][i], f"{rule['slope_per_c'][i]:.6f}", f"{rule['rise70'][i]:.5f}",
-                 rule["k_min"][i], "either" if rule["half"][i] is None else rule["half"][i])
+          "2. s = ln(f60 / f10) / 50. The die's class is the one whose slope lies nearest s.",
+          "3. f70 = f60 exp(rise70 ln(f60 / f10)) with the class's rise70. The class's f70 edges cut its dies "
+          "into groups: the die's trim words (TRIM_P / TRIM_M) are those of group i, i the count of the "
+          "class's edges at or below f70 (the first group's when none is).",
+          "4. Temperature: T = G(ln f) trimmed to the two readings (the batch curve of the die's class).",
+          "",
+          "Trim words that no group has end every conversion in ERR (no valid entry).", ""]
+    L += table([(n, f"{rule['slope_per_c'][i]:.6f}", f"{rule['rise70'][i]:.5f}",
+                 ", ".join(f"{e / 1e3:.2f}" for e in rule["f70_edges_hz"][i]),
+                 ", ".join(f"{tp} / {tm}" for tp, tm in rule["windows"][i]))
                 for i, n in enumerate(rule["classes"])],
-               ["class", "TRIM_P", "slope (1/C)", "rise70", "K_MIN", "h"])
+               ["class", "slope (1/C)", "rise70", "f70 edges (kHz)", "trim words of the groups, slowest first"])
     L += ["", "Calibration readings at each corner's nominal die (bench resolution, model + converter RTL):", ""]
     rows = []
     for c in CORNERS:

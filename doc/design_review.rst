@@ -40,10 +40,14 @@ The second review's cases, in brief:
      - octave window steps can't place a die's 0-70 C range
      - resolution rows at every corner, plus the row that scales the model's f by 2^(k/8)
      - shown (sign-off run of 8dffe1e, model view unless named): bench resolution at every corner, the generated table and the trim rule's words on each corner's nominal die: spread 24.8 / 18.4 / 20.1 %, longest conversion 7.8 / 7.3 / 7.5 ms (ss_cold / tt / ff_hot); the project's rows resolution_spread_scaled and conversion_time_scaled (f scaled by 2^(k/8), k = 0..7) met with the same worst figures; the generator checks both temperature ends for every trim it picks (build/lut/report.md)
+   * - R1b
+     - the table served only dies 2^(k/8), k = 0..7
+     - rows resolution_spread_dies, conversion_time_dies (dies 2^(k/32), k = -16..31)
+     - shown (bench resolution, model): 24.5/17.9/20.2 %, 7.6/7.3/8.8 ms; index {TRIM_P, TRIM_M, p, b}; doc/notes
    * - R2
      - one LUT does not know S
      - resolution rows; the LUT generator's worst bin per trim
-     - shown: the table has one row a class (TRIM_P 0, 1, 2 for the ss, tt and ff dies, picked by the calibration slope); the generator's report gives the worst entry of each row (25.8 / 20.7 / 19.4 % in its ideal reckoning); resolution rows met at every corner (R1)
+     - shown: the trim rule picks the class by the calibration slope, and each class's groups of dies have their own trim words and entries; the generator's report gives each group's worst entry; resolution rows met at every corner (R1)
    * - R3
      - the differential ring can start in a wrong mode
      - bench mode (one edge, OUTP/OUTN in anti-phase, from zero state, mismatch off) at every corner; the wake-up post script fails a wrong mode; a planted fault (HOLD removed)
@@ -103,7 +107,7 @@ The second review's cases, in brief:
    * - F4
      - TRIM_P cancels out of the LUT's index
      - converter bench: TRIM_P = 0 and 3 at the same prescaled ratio select their own entries; resolution rows
-     - shown: the index is {TRIM_P, g}; bench fdc runs TRIM_P = 0 and 3 at the same prescaled ratio and checks each entry used against the table (the entries differ: the classes' own rows); resolution rows met (R1)
+     - shown: the index is {TRIM_P, TRIM_M, p, b}; bench fdc runs TRIM_P = 0 and 2 at the same prescaled ratio and TRIM_M and checks each entry used against the table; resolution rows met (R1)
    * - F5
      - the simulation does not fit a 2-core CI
      - `.ci/run` prints each bench's core-minutes and the total: <= 200 core-minutes and <= 30 min on 8 cores

@@ -28,8 +28,10 @@
 // Estimation: the first M prescaled cycles of W_o. The oscillator side flags their end; when the
 // reference side sees the flag, F is K, the reference cycles in those M cycles. K's leading one p
 // and the bit below it b (a 5-bit snapshot; K itself is not kept) index the generated table
-// (rtl/jts_fdc_lut.svh) with TRIM_P and h = TRIM_M[0] (g = p - 3 - TRIM_M[3:1]); its entry names
-// the slower clock and its stop count. K < 2 or an invalid entry ends in ERR.
+// (rtl/jts_fdc_lut.svh) with TRIM_P and TRIM_M: each pair of trim words has entries of its own,
+// since the trim rule gives dies of one class whose f differs by half an octave different windows
+// (jts/lut.py). The entry names the slower clock and its stop count. K < 2 or an invalid entry
+// ends in ERR.
 // End of the measured window (its counts continue from the estimation: nothing restarts):
 //   - entry on the reference: win_r falls on the reference edge where O reaches the stop count;
 //   - entry on the oscillator, and K >= M + 2 (the oscillator surely the slower): the oscillator
@@ -168,7 +170,6 @@ module jts_fdc (
   logic [JTS_LUT_W-1:0]      lut;
   logic                      lut_valid, lut_on_ref;
   logic [JTS_LUT_STOP_W-1:0] lut_stop;
-  logic signed [6:0]         k_g;
 
   assign new_req  = (rq_s1 != ack_q);
   assign take     = (wake_cnt >= 6'(TAKE_EDGE - 1));
@@ -187,9 +188,8 @@ module jts_fdc (
     kb_nx = (kp_nx != 4'd0) ? cnt_r[kp_nx - 4'd1] : 1'b0;
   end
 
-  // The table's entry: index {TRIM_P, g, h, b} (design review F4), g = p - 3 - TRIM_M[3:1].
-  assign k_g        = $signed({3'b000, kp_q}) - $signed({4'b0000, trim_m_q[3:1]}) - 7'sd3;
-  assign lut        = jts_fdc_lut(trim_p_q, k_g, trim_m_q[0], kb_q);
+  // The table's entry: index {TRIM_P, TRIM_M, p, b} (design review F4).
+  assign lut        = jts_fdc_lut(trim_p_q, trim_m_q, kp_q, kb_q);
   assign lut_valid  = lut[JTS_LUT_W-1] && (kp_q != 4'd0);
   assign lut_on_ref = lut[JTS_LUT_W-2];
   assign lut_stop   = lut[JTS_LUT_STOP_W-1:0];

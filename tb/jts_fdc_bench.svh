@@ -11,7 +11,7 @@
 // estimation is the first M prescaled cycles of W_o, to the edge E where the converter flags it.
 //   - the estimation has exactly M prescaled periods; the converter's K (its count when it saw the
 //     flag) equals the reference edges in (A, E] (an edge at the very time of a window edge may
-//     fall either way), and the entry it used equals jts_fdc_lut(TRIM_P, g, h, b) of that K
+//     fall either way), and the entry it used equals jts_fdc_lut(TRIM_P, TRIM_M, p, b) of that K
 //     (design review F4), with K >= M + 2 deciding whether the oscillator closes W_o itself;
 //   - N_OSC equals the prescaled periods of W_o; unless W_o closed itself, N_OSC also equals the
 //     prescaled edges in W_r (to the tie), and the result is W_r's pair (N_REF = the reference
@@ -101,18 +101,17 @@
     return ((tm & 1) ? 3 : 2) << (2 + (tm >> 1));
   endfunction
 
-  // The entry for K reference cycles in the estimation window: index {TRIM_P, g, h, b}, with p
-  // K's leading one, b the bit below it, g = p - 3 - TRIM_M[3:1], h = TRIM_M[0]; K < 2: none.
+  // The entry for K reference cycles in the estimation window: index {TRIM_P, TRIM_M, p, b},
+  // with p K's leading one and b the bit below it; K < 2: none.
   function automatic logic [JTS_LUT_W-1:0] entry_for(input int tp, input int tm, input int k);
     int p;
-    logic signed [6:0] g;
     logic b;
     if (k < 2) return '0;
     p = 0;
     for (int i = 1; i < 31; i++) if ((k >> i) & 1) p = i;
+    if (p > 15) return '0;                           // beyond the reference counter: none
     b = (k >> (p - 1)) & 1;
-    g = 7'(p - 3 - (tm >> 1));
-    return jts_fdc_lut(2'(tp), g, 1'(tm & 1), b);
+    return jts_fdc_lut(2'(tp), 4'(tm), 4'(p), b);
   endfunction
 
   function automatic bit e_valid(input logic [JTS_LUT_W-1:0] e);  return e[JTS_LUT_W-1]; endfunction

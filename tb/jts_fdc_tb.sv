@@ -17,7 +17,7 @@
 //
 // Cases: every trim word (trim); random trim words and ratios on both sides of f_REF (ratio);
 // ratios near 1 (near1); the calibration word on the ss_cold die at 10 C and the ff_hot die at
-// 60 C, 1.6 to 2.0 V (cal); TRIM_P 0 and 3 at one prescaled ratio (f4); TRIM_P changed between
+// 60 C, 1.6 to 2.0 V (cal); TRIM_P 0 and 2 at one prescaled ratio and TRIM_M (f4); TRIM_P changed between
 // conversions with OSC running, the pins moved mid-conversion (trimrun); START (start); K < 2
 // (ksmall); both watchdogs (wdog); the slowest and fastest dies (slow, fast).
 //
@@ -99,21 +99,40 @@ module jts_fdc_tb;
   endtask
 
   // Ratios near 1, within +-w / M: K about M, where the estimate cannot tell the slower clock.
+  // The trim words run through those whose table has a valid entry there (for the product table,
+  // the groups whose dies cross f_p = f_REF), the smallest windows first (the widest band around
+  // K = M); where none has, through M = 8 .. 24 at every TRIM_P, each reported as not run.
+  function automatic real near_ratio(input int tp, input int tm, input real w);
+    real r;
+    repeat (50) begin
+      r = 1.0 + (2.0 * urand() - 1.0) * w / window_m(tm);
+      if (r * (1 << tp) * F_REF >= F_MIN && r * (1 << tp) * F_REF <= F_MAX
+          && outcome(tp, tm, r * (1 << tp) * F_REF) == 1)
+        return r;
+    end
+    return 0.0;
+  endfunction
+
   task automatic case_near(input int n_near, input real w);
     real r, e;
-    int  tp, tm, n, tries;
+    int  tp, tm, n, n_w;
+    int  words[64];
     worst_e = 0.0;
+    n_w = 0;
+    for (int m = 0; m < 16; m++)
+      for (int p = 0; p < 4; p++)
+        if (near_ratio(p, m, w) != 0.0) words[n_w++] = 16 * p + m;
     n = 0;
     while (n < n_near) begin
-      tp = n % 4;
-      tm = n % 6;                      // M = 8 .. 24: the widest band around K = M
-      tries = 0;
-      do begin
-        r = 1.0 + (2.0 * urand() - 1.0) * w / window_m(tm);
-        tries++;
-      end while (tries < 50 && (r * (1 << tp) * F_REF < F_MIN
-                                || outcome(tp, tm, r * (1 << tp) * F_REF) != 1));
-      if (tries < 50) begin
+      if (n_w > 0) begin
+        tp = words[n % n_w] / 16;
+        tm = words[n % n_w] % 16;
+      end else begin
+        tp = n % 4;
+        tm = n % 6;
+      end
+      r = near_ratio(tp, tm, w);
+      if (r != 0.0) begin
         set_die(1, 27.0, 1.8, r * (1 << tp) * F_REF);
         convert(tp, tm, 0);
         check_result("near1", tp, tm, e);
@@ -141,45 +160,63 @@ module jts_fdc_tb;
     summary("cal", 6);
   endtask
 
-  // TRIM_P = 0 and 3 at the same prescaled ratio select their own entries (design review F4):
-  // check_result compares the entry used with jts_fdc_lut(TRIM_P, g, h, b) for each.
+  // Two rows of the table, TRIM_P = 0 and 2, at the same prescaled ratio and TRIM_M select their
+  // own entries (design review F4): check_as_table compares the entry used with
+  // jts_fdc_lut(TRIM_P, TRIM_M, p, b) for each. TRIM_M runs through the words for which both rows
+  // hold a valid entry (the product table gives each row the windows of its class's dies), else
+  // through M = 24, 48, 96.
+  function automatic bit rows_share(input int tpa, input int tpb, input int tm);
+    bit got;
+    got = 1'b0;
+    for (int p = 1; p < 16; p++)
+      for (int b = 0; b < 2; b++)
+        if (e_valid(jts_fdc_lut(2'(tpa), 4'(tm), 4'(p), 1'(b))) && e_valid(jts_fdc_lut(2'(tpb), 4'(tm), 4'(p), 1'(b))))
+          got = 1'b1;
+    return got;
+  endfunction
+
   task automatic case_f4();
-    real r, f0, f3;
-    int  tm, o0, o3, tries, best;
-    logic [JTS_LUT_W-1:0] e0, e3;
+    localparam int TPA = 0, TPB = 2;
+    real r, fa, fb;
+    int  tm, oa, ob, tries, best, n_sh;
+    int  shared[16];
+    logic [JTS_LUT_W-1:0] ea, eb;
     worst_e = 0.0;
+    n_sh = 0;
+    for (int m = 0; m < 16; m++) if (rows_share(TPA, TPB, m)) shared[n_sh++] = m;
     for (int i = 0; i < 6; i++) begin
-      tm = 3 + 2 * (i % 3);             // M = 24, 48, 96: h = 1, where row TRIM_P = 3 holds the
-                                        // calibration word's entries (h = 0 there is ERR)
-      // a ratio (both classes' raw f in 8 kHz .. 3 MHz) with a certain outcome for each class,
-      // DONE for both where one of 200 draws gives it
+      tm = (n_sh > 0) ? shared[i % n_sh] : 3 + 2 * (i % 3);
+      // a ratio (both rows' raw f in 8 kHz .. 3 MHz) with a certain outcome for each row, DONE
+      // for both where one of 200 draws gives it
       best = 0;
-      f0   = 0.0;
+      fa   = 0.0;
       for (tries = 0; tries < 200 && best < 2; tries++) begin
-        r  = (F_MIN / F_REF) * $pow((F_MAX / 8.0) / F_MIN, urand());
+        r  = (F_MIN / F_REF) * $pow((F_MAX / (1 << TPB)) / F_MIN, urand());
         if (i & 1) r = fmax(r, 1.0 + urand()); else r = fmin(r, 1.0 - 0.5 * urand());
-        o0 = outcome(0, tm, r * F_REF);
-        o3 = outcome(3, tm, 8.0 * r * F_REF);
-        if (o0 >= 0 && o3 >= 0 && r * F_REF >= F_MIN && (o0 == 0 || est_ms(0, tm, r * F_REF) <= 40.0)
-            && (o3 == 0 || est_ms(3, tm, 8.0 * r * F_REF) <= 40.0) && o0 + o3 + 1 > best) begin
-          best = o0 + o3 + 1;
-          f0   = r * F_REF;
+        oa = outcome(TPA, tm, (1 << TPA) * r * F_REF);
+        ob = outcome(TPB, tm, (1 << TPB) * r * F_REF);
+        if (oa >= 0 && ob >= 0 && r * F_REF >= F_MIN
+            && (oa == 0 || est_ms(TPA, tm, (1 << TPA) * r * F_REF) <= 40.0)
+            && (ob == 0 || est_ms(TPB, tm, (1 << TPB) * r * F_REF) <= 40.0) && oa + ob + 1 > best) begin
+          best = oa + ob + 1;
+          fa   = (1 << TPA) * r * F_REF;
         end
       end
-      check(f0 > 0.0, "f4", $sformatf("M %0d: no ratio with a certain outcome for TRIM_P 0 and 3", window_m(tm)));
-      if (f0 > 0.0) begin
-        r  = f0 / F_REF;
-        f3 = 8.0 * f0;
-        e0 = entry_for(0, tm, $rtoi(window_m(tm) / r + 0.5));
-        e3 = entry_for(3, tm, $rtoi(window_m(tm) / r + 0.5));
-        set_die(1, 27.0, 1.8, f0);
-        convert(0, tm, 0);
-        check_as_table("f4", 0, tm);
-        set_die(1, 27.0, 1.8, f3);
-        convert(3, tm, 0);
-        check_as_table("f4", 3, tm);
-        $display("f4       r %.4f M %0d: entry at TRIM_P 0 %h, at TRIM_P 3 %h%s", r, window_m(tm), e0, e3,
-                 (e0 == e3) ? " (the table gives both classes the same entry here)" : "");
+      check(fa > 0.0, "f4", $sformatf("M %0d: no ratio with a certain outcome for TRIM_P %0d and %0d",
+                                      window_m(tm), TPA, TPB));
+      if (fa > 0.0) begin
+        r  = fa / ((1 << TPA) * F_REF);
+        fb = (1 << TPB) * r * F_REF;
+        ea = entry_for(TPA, tm, $rtoi(window_m(tm) / r + 0.5));
+        eb = entry_for(TPB, tm, $rtoi(window_m(tm) / r + 0.5));
+        set_die(1, 27.0, 1.8, fa);
+        convert(TPA, tm, 0);
+        check_as_table("f4", TPA, tm);
+        set_die(1, 27.0, 1.8, fb);
+        convert(TPB, tm, 0);
+        check_as_table("f4", TPB, tm);
+        $display("f4       r %.4f M %0d: entry at TRIM_P %0d %h, at TRIM_P %0d %h%s", r, window_m(tm), TPA, ea,
+                 TPB, eb, (ea == eb) ? " (the table gives both rows the same entry here)" : "");
       end
     end
     summary("f4", 12);
@@ -757,7 +794,7 @@ module jts_fdc_tb;
       $finish;
     end
     n_conv = 0; case_trim();
-    n_conv = 0; case_rand(120);
+    n_conv = 0; case_rand(180);
     n_conv = 0; case_near(24, 3.0);
     n_conv = 0; case_calibration();
     n_conv = 0; case_f4();
