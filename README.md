@@ -96,7 +96,9 @@ Views: "extracted core" means jts_core from its layout (capacitance only) with t
 and switch from their schematics (they are not part of the drawn core; signoff's table calls such
 a mixed run "on the schematic"). Unless a row says otherwise, every figure is from the CI run of
 commit 3908beb (`bash .ci/run` on a clean clone: `signoff run signoff/jalthermosc.toml` and
-`signoff/jts_core.toml`), extracted core.
+`signoff/jts_core.toml`), extracted core. Characterised at the ss, tt and ff corners only. At the
+kit's fs corner the level shifter passes no ring edge, so OSC stays high and every conversion ends
+in ERR.
 
 | figure (row) | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
@@ -105,7 +107,7 @@ commit 3908beb (`bash .ci/run` on a clean clone: `signoff run signoff/jalthermos
 | VREG at the corner (header) | 0.495 V | 0.488 V | 0.536 V | - |
 | header current at 0 / 27 / 70 C (freq) | 0.82 / 3.6 / 20 nA | 2.8 / 10.6 / 48 nA | 8.8 / 28 / 106 nA | reported (F3) |
 | charge per period at 0 / 27 / 70 C (freq) | 80 / 85 / 99 fC | 75 / 83 / 103 fC | 73 / 86 / 114 fC | reported (F3) |
-| inaccuracy after trim, mean +- 3 sigma of 30 (inaccuracy) | -0.226 to -0.084 C | -0.252 to -0.108 C | -0.213 to -0.059 C | +-2.0 C (stretch +-1.0 C) |
+| inaccuracy after trim, each sample's largest error among 0, 35 and 70 C, mean +- 3 sigma of 30 (inaccuracy) | -0.226 to -0.084 C | -0.252 to -0.108 C | -0.213 to -0.059 C | +-2.0 C (stretch +-1.0 C) |
 | its systematic part, the nominal's own (mc) | -0.137 C | -0.160 C | -0.113 C | reported (F2) |
 | untrimmed spread, 3 sigma (mc) | 3.6 C | 3.8 C | 4.1 C | reported |
 | line sensitivity (line_sensitivity) | 0.070 C/V | 0.202 C/V | 0.803 C/V | <= 2.0 C/V |
