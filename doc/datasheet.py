@@ -349,7 +349,10 @@ def write(run, stamp):
                       "longest conversion (ms)"])
     L += ["",
           f"Dies served: the table and trim rule serve every die whose f is {served[0]:.3f} to {served[1]:.3f} times",
-          "its class's nominal die's (the corner's model die) at every temperature. Bench resolution runs the",
+          "its class's nominal die's (the corner's model die) at every temperature.",
+          f"Dies up to {rule['extend_factor']:g} times beyond that range take the first or the last group's trim words and",
+          "convert, with a resolution that is not designed (the table's entries for them are filled from the",
+          "class's curve); further out, conversions at some temperatures end in ERR. Bench resolution runs the",
           "nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each with one fixed-seed",
           "start phase a degree (the rows above). The generator's own reckoning over every start phase (K",
           "either way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives",

@@ -40,9 +40,12 @@ from 0 to 70 C, K both floor and ceil, the window's end at either count that the
 (floors), with every conversion within the time budget; its slower counter is the one that is
 slower for most of them. Entries that those dies reach only within REACH_C beyond 0 to 70 C (a
 die's shape a little off its class's, or a reading a little outside the range) are valid too,
-each with the stop count of its own points; every other entry is invalid (ERR). In row TRIM_P = 3,
-every entry that a calibration reading of a served die can reach over the same span has a stop
-count that ends the window with the estimation window (G5).
+each with the stop count of its own points. Dies up to a factor EXTEND beyond the served range take
+the first or the last group's words; the bins that they reach and no served die does are filled
+from the class's curve at the bin's centre (the group's dies' geometric centre): they convert, with
+a resolution that is not designed. Every other entry is invalid (ERR). In row TRIM_P = 3, every
+entry that a calibration reading of a die up to EXTEND beyond the served range can reach over the
+same span has a stop count that ends the window with the estimation window (G5).
 """
 
 import bisect
@@ -67,6 +70,7 @@ SERVED = (2 ** -0.5, 2.0)               # dies served: f of the class's nominal 
 DESIGN_STEPS = 64                       # design dies: the served scales in steps of 2^(1/64)
 ASSIGN_MARGIN = 0.005                   # f70 moved by 0.5 % either way still finds its window designed
 REACH_C = 2.0                           # entries valid from RANGE_C[0] - 2 C to RANGE_C[1] + 2 C
+EXTEND = 2.0                            # dies beyond the served range by up to this factor convert
 PLAN_TOL_PCT = 0.05                     # plan_groups: fewer groups where the worst rises by this at most
 # Handshake overheads of one conversion (rtl/jts_fdc.sv): START's synchroniser and the take
 # (3 reference cycles), the release of the oscillator domain (1 reference cycle, then 3 prescaled
@@ -109,7 +113,8 @@ class Entry:
     valid: bool = False
     on_ref: bool = False        # the reference is the slower counter
     stop: int = 0
-    source: str = "none"        # "dies" (0 to 70 C), "reach" (only the band beyond), "calibration", "none"
+    source: str = "none"        # "dies" (0 to 70 C), "reach" (only the band beyond), "fill"
+                                # (dies beyond the served range), "calibration", "none"
     worst_pct: float = None     # over the dies that reach it (source "dies")
     worst_ms: float = None
     reach: int = 0              # (die, T, K) points that reach it
@@ -326,6 +331,30 @@ def design_scales(served=SERVED, steps=DESIGN_STEPS):
     return tuple(2 ** (k / steps) for k in range(k0, k1 + 1))
 
 
+def bin_centre_fp(trim_m, p, b):
+    """The prescaled frequency at the geometric centre of bin (p, b) with window TRIM_M."""
+    if not 1 <= p <= P_MAX:
+        raise MeasurementError(f"bin p = {p}: K's leading one is 1 .. {P_MAX}")
+    lo, hi = (2 + b) << (p - 1), (3 + b) << (p - 1)     # K in [lo, hi)
+    return m_len(trim_m) * F_REF / math.sqrt(lo * hi)
+
+
+def _fill(table, tp, tm, keys, wide, centre):
+    """Entries (tp, tm, p, b) for the bins `keys` that the table does not hold, from the class's
+    curve `wide` scaled by `centre` at each bin's centre frequency: N_fast = 1 / (0.1 C S) there."""
+    for p, b in sorted(keys):
+        if (tp, tm, p, b) in table.entries:
+            continue
+        fp = bin_centre_fp(tm, p, b)
+        t = wide.temp_of(fp * (1 << tp) / centre)
+        if t is None or not (wide.t[0] + 1 <= t <= wide.t[-1] - 1):
+            continue
+        n_fast = 1 / (TARGET_C * float(wide.sens(t)))
+        on_ref = fp > F_REF
+        stop = n_fast * F_REF / fp if on_ref else n_fast * fp / F_REF
+        table.entries[(tp, tm, p, b)] = Entry(True, on_ref, int(min(max(round(stop), 1), STOP_MAX)), "fill")
+
+
 def _rule_of(class_curves, class_names, plans):
     rise, slopes, windows, edges = [], [], [], []
     for cv, (wins, scale_edges) in zip(class_curves, plans):
@@ -493,16 +522,30 @@ def generate(class_curves, class_names, plans, served=SERVED, steps=DESIGN_STEPS
             stop, dev, ms = best_stop(on_ref, f_p, s, k, m, TIME_BUDGET_S)
             src = "dies" if key in pts[0] else "reach"
             table.entries[key] = Entry(True, on_ref, stop, src, dev, ms, len(f_p))
+        # dies beyond the served range take the first or the last group's words: the bins they
+        # reach, up to a factor EXTEND beyond, filled from the class's curve (their resolution is
+        # not designed: they convert, no more)
+        wide = Curve(cv.t, np.exp(cv.lnf))
+        for words, lo, hi in ((rule.windows[c][0], served[0] / EXTEND, served[0]),
+                              (rule.windows[c][-1], served[1], served[1] * EXTEND)):
+            mine = [d["scale"] for d in dies if d["class"] == c and (d["trim_p"], d["trim_m"]) == words]
+            centre = math.exp(float(np.mean(np.log(mine))))
+            keys = set()
+            for sc in design_scales((lo, hi), steps):
+                t, f_p, s, k = points_of(Curve(cv.t, np.exp(cv.lnf), sc), *words, np.concatenate([temps, band]))
+                p, b = index_array(k)
+                keys |= {pb for pb in zip(p.tolist(), b.tolist()) if 1 <= pb[0] <= P_MAX}
+            _fill(table, *words, keys, wide, centre)
     # calibration row: every entry that a calibration reading can reach (0 to 70 C and the band
-    # beyond) ends with the estimate
+    # beyond, the served dies and those up to EXTEND beyond) ends with the estimate
     cal = {}
     for cv in class_curves:
-        for sc in scales:
+        for sc in design_scales((served[0] / EXTEND, served[1] * EXTEND), steps):
             die = Curve(cv.t, np.exp(cv.lnf), sc)
             t, f_p, s, k = points_of(die, CAL_TRIM_P, CAL_TRIM_M, np.concatenate([temps, band]))
             p, b = index_array(k)
             for pb, fp in zip(zip(p.tolist(), b.tolist()), f_p):
-                if pb[0] > 0:
+                if 1 <= pb[0] <= P_MAX:          # K beyond the counter: its overflow is ERR
                     cal.setdefault(pb, []).append(fp)
     for pb, fps in cal.items():
         on_ref = bool(np.median(fps) > F_REF)
@@ -566,9 +609,13 @@ def svh(table, rule, header_lines):
     for (tp, tm, p, b), e in sorted(table.entries.items()):
         if not e.valid:
             continue
+        if not (0 <= tp <= 3 and 0 <= tm <= 15 and 1 <= p <= P_MAX and b in (0, 1) and 1 <= e.stop <= STOP_MAX):
+            raise MeasurementError(f"entry {(tp, tm, p, b)} (stop {e.stop}) does not fit the table's index")
         what = "ref" if e.on_ref else "osc"
         if e.source == "dies":
             note = f"worst {e.worst_pct:.1f} %, {e.worst_ms:.2f} ms"
+        elif e.source == "fill":
+            note = "filled from the class's curve (dies beyond the served range)"
         elif e.source == "reach":
             note = f"reached only within {REACH_C:g} C beyond 0 to 70 C: worst {e.worst_pct:.1f} %"
         else:

@@ -127,17 +127,18 @@ def report(table, rule, dies, names, curves, temps, batch):
                    f"{lut.m_len(d['trim_m'])} | {also} | {d['worst_pct']:.1f} | {d['longest_ms']:.2f} | "
                    f"{d['invalid']} |")
     out += ["", "## Each pair of trim words: its dies and worst entries", "",
-            "| class | TRIM_P | TRIM_M | dies (scale, rule's) | entries (0 to 70 C, beyond) | worst entry (p, b) | deviation % | longest entry | time ms |",
+            "| class | TRIM_P | TRIM_M | dies (scale, rule's) | entries (0 to 70 C, beyond, filled) | worst entry (p, b) | deviation % | longest entry | time ms |",
             "|---|---|---|---|---|---|---|---|---|"]
     for c, n in enumerate(names):
         for tp, tm in rule.windows[c]:
             es = [(k, e) for k, e in table.entries.items() if k[:2] == (tp, tm) and e.source == "dies"]
-            nf = sum(1 for k, e in table.entries.items() if k[:2] == (tp, tm) and e.source == "reach")
+            nr = sum(1 for k, e in table.entries.items() if k[:2] == (tp, tm) and e.source == "reach")
+            nf = sum(1 for k, e in table.entries.items() if k[:2] == (tp, tm) and e.source == "fill")
             sc = [d["scale"] for d in dies if d["class"] == c and (d["trim_p"], d["trim_m"]) == (tp, tm)]
             span = f"{min(sc):.4f} .. {max(sc):.4f}" if sc else "none"
             kw, ew = max(es, key=lambda x: x[1].worst_pct)
             kt, et = max(es, key=lambda x: x[1].worst_ms)
-            out.append(f"| {n} | {tp} | {tm} | {span} | {len(es)}, {nf} | {kw[2:]} | {ew.worst_pct:.1f} | "
+            out.append(f"| {n} | {tp} | {tm} | {span} | {len(es)}, {nr}, {nf} | {kw[2:]} | {ew.worst_pct:.1f} | "
                        f"{kt[2:]} | {et.worst_ms:.2f} |")
     out += ["", "## Calibration reading (P = 8, M = 1536), each corner's nominal die", "",
             "| corner | resolution at 10 and 60 C (C) | time, longer (ms) | entries valid |", "|---|---|---|---|"]
@@ -204,7 +205,8 @@ def main(argv):
                                                 for c, n in enumerate(names)) + ".",
             "Each entry's stop count is the one that holds r = 1 / (N_fast S) nearest 0.1 C over its group's",
             f"dies from 0 to 70 C; entries that they reach only within {lut.REACH_C:g} C beyond that range have the",
-            "stop count of their own points.",
+            f"stop count of their own points; 'filled' entries, for dies up to {lut.EXTEND:g} times beyond the served",
+            "range, come from the class's curve (they convert, with a resolution that is not designed).",
             "Row TRIM_P = 3, TRIM_M = 15: the calibration word's (P = 8, M = 1536): every entry that a",
             "calibration reading reaches ends the window with the estimate. Everything else is invalid",
             "(ERR). The trim rule's constants: rtl/jts_fdc_trim.json; the "
@@ -232,7 +234,10 @@ def main(argv):
                    "every start phase (K either way, the window's end at either of its handshake's counts), "
                    "0 to 70 C in 0.1 C steps; bench resolution judges the rows",
                    "served_about": "the dies that the table serves: f of the class's nominal die times "
-                   "served_scale[0] to served_scale[1]; trim words that no group has end in ERR",
+                   "served_scale[0] to served_scale[1]; dies up to extend_factor beyond take the first or "
+                   "the last group's words and convert, with a resolution that is not designed; trim words "
+                   "that no group has end in ERR",
+                   "extend_factor": lut.EXTEND,
                    "calibration_word": {"trim_p": lut.CAL_TRIM_P, "trim_m": lut.CAL_TRIM_M},
                    "batch_curve_about": "each class's batch curve G(x) = c3 x^3 + c2 x^2 + c1 x + c0, "
                    "coefficients [c3, c2, c1, c0] (highest power first), x = ln(f / 1 Hz) with f in Hz, "

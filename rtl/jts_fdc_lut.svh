@@ -8,7 +8,8 @@
 // words (TRIM_P / TRIM_M): ss_cold 0 / 2, 0 / 4, 0 / 5, 0 / 6, 0 / 7; tt 0 / 8, 0 / 9, 1 / 8, 1 / 9; ff_hot 2 / 7, 2 / 8, 2 / 9.
 // Each entry's stop count is the one that holds r = 1 / (N_fast S) nearest 0.1 C over its group's
 // dies from 0 to 70 C; entries that they reach only within 2 C beyond that range have the
-// stop count of their own points.
+// stop count of their own points; 'filled' entries, for dies up to 2 times beyond the served
+// range, come from the class's curve (they convert, with a resolution that is not designed).
 // Row TRIM_P = 3, TRIM_M = 15: the calibration word's (P = 8, M = 1536): every entry that a
 // calibration reading reaches ends the window with the estimate. Everything else is invalid
 // (ERR). The trim rule's constants: rtl/jts_fdc_trim.json; the generator's report: build/lut/report.md (make lut).
@@ -32,6 +33,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b00_0010_0101_0: r = {1'b1, 1'b0, 10'd80};  // tp 0 tm 2 p 5 b 0: on osc, worst 26.0 %, 7.79 ms
     11'b00_0010_0101_1: r = {1'b1, 1'b0, 10'd52};  // tp 0 tm 2 p 5 b 1: on osc, worst 18.2 %, 6.92 ms
     11'b00_0010_0110_0: r = {1'b1, 1'b0, 10'd40};  // tp 0 tm 2 p 6 b 0: on osc, worst 9.1 %, 6.21 ms
+    11'b00_0010_0110_1: r = {1'b1, 1'b0, 10'd23};  // tp 0 tm 2 p 6 b 1: on osc, filled from the class's curve (dies beyond the served range)
+    11'b00_0010_0111_0: r = {1'b1, 1'b0, 10'd15};  // tp 0 tm 2 p 7 b 0: on osc, filled from the class's curve (dies beyond the served range)
     11'b00_0100_0010_0: r = {1'b1, 1'b1, 10'd64};  // tp 0 tm 4 p 2 b 0: on ref, worst 2.6 %, 2.18 ms
     11'b00_0100_0010_1: r = {1'b1, 1'b1, 10'd72};  // tp 0 tm 4 p 2 b 1: on ref, worst 14.3 %, 2.43 ms
     11'b00_0100_0011_0: r = {1'b1, 1'b1, 10'd89};  // tp 0 tm 4 p 3 b 0: on ref, worst 20.4 %, 2.96 ms
@@ -64,6 +67,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b00_0110_0110_1: r = {1'b1, 1'b0, 10'd106};  // tp 0 tm 6 p 6 b 1: on osc, worst 19.2 %, 6.86 ms
     11'b00_0110_0111_0: r = {1'b1, 1'b0, 10'd74};  // tp 0 tm 6 p 7 b 0: on osc, worst 21.1 %, 6.95 ms
     11'b00_0110_0111_1: r = {1'b1, 1'b0, 10'd1};  // tp 0 tm 6 p 7 b 1: on osc, reached only within 2 C beyond 0 to 70 C: worst 26.1 %
+    11'b00_0111_0001_1: r = {1'b1, 1'b1, 10'd24};  // tp 0 tm 7 p 1 b 1: on ref, filled from the class's curve (dies beyond the served range)
+    11'b00_0111_0010_0: r = {1'b1, 1'b1, 10'd25};  // tp 0 tm 7 p 2 b 0: on ref, filled from the class's curve (dies beyond the served range)
     11'b00_0111_0010_1: r = {1'b1, 1'b1, 10'd29};  // tp 0 tm 7 p 2 b 1: on ref, worst 3.5 %, 1.11 ms
     11'b00_0111_0011_0: r = {1'b1, 1'b1, 10'd35};  // tp 0 tm 7 p 3 b 0: on ref, worst 20.1 %, 1.29 ms
     11'b00_0111_0011_1: r = {1'b1, 1'b1, 10'd43};  // tp 0 tm 7 p 3 b 1: on ref, worst 18.5 %, 1.54 ms
@@ -84,6 +89,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b00_1000_0110_0: r = {1'b1, 1'b1, 10'd134};  // tp 0 tm 8 p 6 b 0: on ref, worst 18.7 %, 4.37 ms
     11'b00_1000_0110_1: r = {1'b1, 1'b1, 10'd173};  // tp 0 tm 8 p 6 b 1: on ref, worst 14.3 %, 5.58 ms
     11'b00_1000_0111_0: r = {1'b1, 1'b0, 10'd174};  // tp 0 tm 8 p 7 b 0: on osc, worst 13.9 %, 6.98 ms
+    11'b00_1000_0111_1: r = {1'b1, 1'b0, 10'd98};  // tp 0 tm 8 p 7 b 1: on osc, filled from the class's curve (dies beyond the served range)
+    11'b00_1000_1000_0: r = {1'b1, 1'b0, 10'd65};  // tp 0 tm 8 p 8 b 0: on osc, filled from the class's curve (dies beyond the served range)
     11'b00_1001_0011_0: r = {1'b1, 1'b1, 10'd26};  // tp 0 tm 9 p 3 b 0: on ref, worst 7.0 %, 1.01 ms
     11'b00_1001_0011_1: r = {1'b1, 1'b1, 10'd30};  // tp 0 tm 9 p 3 b 1: on ref, worst 18.0 %, 1.14 ms
     11'b00_1001_0100_0: r = {1'b1, 1'b1, 10'd36};  // tp 0 tm 9 p 4 b 0: on ref, worst 20.1 %, 1.32 ms
@@ -104,6 +111,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b01_1000_0110_1: r = {1'b1, 1'b1, 10'd179};  // tp 1 tm 8 p 6 b 1: on ref, worst 13.2 %, 5.77 ms
     11'b01_1000_0111_0: r = {1'b1, 1'b0, 10'd170};  // tp 1 tm 8 p 7 b 0: on osc, worst 19.9 %, 7.50 ms
     11'b01_1000_0111_1: r = {1'b1, 1'b0, 10'd1};  // tp 1 tm 8 p 7 b 1: on osc, reached only within 2 C beyond 0 to 70 C: worst 10.8 %
+    11'b01_1001_0010_1: r = {1'b1, 1'b1, 10'd31};  // tp 1 tm 9 p 2 b 1: on ref, filled from the class's curve (dies beyond the served range)
+    11'b01_1001_0011_0: r = {1'b1, 1'b1, 10'd30};  // tp 1 tm 9 p 3 b 0: on ref, filled from the class's curve (dies beyond the served range)
     11'b01_1001_0011_1: r = {1'b1, 1'b1, 10'd33};  // tp 1 tm 9 p 3 b 1: on ref, worst 9.8 %, 1.23 ms
     11'b01_1001_0100_0: r = {1'b1, 1'b1, 10'd40};  // tp 1 tm 9 p 4 b 0: on ref, worst 19.7 %, 1.45 ms
     11'b01_1001_0100_1: r = {1'b1, 1'b1, 10'd48};  // tp 1 tm 9 p 4 b 1: on ref, worst 15.9 %, 1.69 ms
@@ -121,6 +130,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b10_0111_0110_0: r = {1'b1, 1'b1, 10'd220};  // tp 2 tm 7 p 6 b 0: on ref, worst 17.9 %, 7.02 ms
     11'b10_0111_0110_1: r = {1'b1, 1'b0, 10'd213};  // tp 2 tm 7 p 6 b 1: on osc, worst 22.1 %, 9.00 ms
     11'b10_0111_0111_0: r = {1'b1, 1'b0, 10'd161};  // tp 2 tm 7 p 7 b 0: on osc, worst 10.4 %, 7.97 ms
+    11'b10_0111_0111_1: r = {1'b1, 1'b0, 10'd83};  // tp 2 tm 7 p 7 b 1: on osc, filled from the class's curve (dies beyond the served range)
+    11'b10_0111_1000_0: r = {1'b1, 1'b0, 10'd54};  // tp 2 tm 7 p 8 b 0: on osc, filled from the class's curve (dies beyond the served range)
     11'b10_1000_0011_1: r = {1'b1, 1'b1, 10'd62};  // tp 2 tm 8 p 3 b 1: on ref, worst 9.8 %, 2.12 ms
     11'b10_1000_0100_0: r = {1'b1, 1'b1, 10'd75};  // tp 2 tm 8 p 4 b 0: on ref, worst 21.4 %, 2.52 ms
     11'b10_1000_0100_1: r = {1'b1, 1'b1, 10'd88};  // tp 2 tm 8 p 4 b 1: on ref, worst 18.1 %, 2.92 ms
@@ -129,6 +140,7 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b10_1000_0110_0: r = {1'b1, 1'b1, 10'd163};  // tp 2 tm 8 p 6 b 0: on ref, worst 20.4 %, 5.26 ms
     11'b10_1000_0110_1: r = {1'b1, 1'b1, 10'd204};  // tp 2 tm 8 p 6 b 1: on ref, worst 16.4 %, 6.53 ms
     11'b10_1000_0111_0: r = {1'b1, 1'b0, 10'd213};  // tp 2 tm 8 p 7 b 0: on osc, worst 12.0 %, 8.09 ms
+    11'b10_1001_0011_0: r = {1'b1, 1'b1, 10'd37};  // tp 2 tm 9 p 3 b 0: on ref, filled from the class's curve (dies beyond the served range)
     11'b10_1001_0011_1: r = {1'b1, 1'b1, 10'd41};  // tp 2 tm 9 p 3 b 1: on ref, worst 9.0 %, 1.47 ms
     11'b10_1001_0100_0: r = {1'b1, 1'b1, 10'd50};  // tp 2 tm 9 p 4 b 0: on ref, worst 21.3 %, 1.75 ms
     11'b10_1001_0100_1: r = {1'b1, 1'b1, 10'd59};  // tp 2 tm 9 p 4 b 1: on ref, worst 18.2 %, 2.03 ms
@@ -137,6 +149,8 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b10_1001_0110_0: r = {1'b1, 1'b1, 10'd109};  // tp 2 tm 9 p 6 b 0: on ref, worst 20.4 %, 3.59 ms
     11'b10_1001_0110_1: r = {1'b1, 1'b1, 10'd136};  // tp 2 tm 9 p 6 b 1: on ref, worst 16.3 %, 4.43 ms
     11'b10_1001_0111_0: r = {1'b1, 1'b1, 10'd164};  // tp 2 tm 9 p 7 b 0: on ref, worst 9.5 %, 5.29 ms
+    11'b11_1111_0110_1: r = {1'b1, 1'b1, 10'd1};  // tp 3 tm 15 p 6 b 1: on ref, calibration: ends with the estimate
+    11'b11_1111_0111_0: r = {1'b1, 1'b1, 10'd1};  // tp 3 tm 15 p 7 b 0: on ref, calibration: ends with the estimate
     11'b11_1111_0111_1: r = {1'b1, 1'b1, 10'd1};  // tp 3 tm 15 p 7 b 1: on ref, calibration: ends with the estimate
     11'b11_1111_1000_0: r = {1'b1, 1'b1, 10'd1};  // tp 3 tm 15 p 8 b 0: on ref, calibration: ends with the estimate
     11'b11_1111_1000_1: r = {1'b1, 1'b1, 10'd1};  // tp 3 tm 15 p 8 b 1: on ref, calibration: ends with the estimate

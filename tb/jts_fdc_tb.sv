@@ -573,7 +573,7 @@ module jts_fdc_tb;
   // (0: for good). Returns 1 when OSC was stopped while the conversion ran.
   task automatic stop_run(input string cas, input int corner, input real temp_c, input int tp, input int tm,
                           input int mode, input real pause_t, output bit stopped);
-    real t_stop, t_last, t_exp;
+    real t_stop, t_last, t_exp, t_force;
     int  n_ref_edges;
     string what;
     set_die(corner, temp_c, (corner == 0) ? 1.6 : (corner == 1) ? 1.8 : 2.0, 0.0);
@@ -602,6 +602,7 @@ module jts_fdc_tb;
       return;
     end
     osc_force = mode;
+    t_force = $realtime;
     t_last = (nlog[L_OSC] > 0) ? tl(L_OSC, nlog[L_OSC] - 1) : t_take;
     if (mode == 2 && osc_m === 1'b0) t_last = $realtime;   // stuck high: a rising edge now
     if (pause_t > 0.0) begin
@@ -614,6 +615,15 @@ module jts_fdc_tb;
     end
     wait_end(2.2e9);
     osc_force = 0;
+    // Stuck high makes a rising edge: where that very edge closed the window on oscillator edges
+    // (W_o fell at the time of the force), the windows had ended on a real edge, and the result
+    // stands: not a stop case.
+    if (t_b >= t_force && t_b - t_force < 1.0) begin
+      stopped = 1'b0;
+      $display("stop     OSC %s at %.3f ms after the take: its own edge closed the window (TRIM_P %0d TRIM_M %0d): not a stop case",
+               (mode == 1) ? "low" : "high", (t_force - t_take) * 1.0e-6, tp, tm);
+      return;
+    end
     if (pause_t > 0.0 && pause_t < 7.0) begin
       n_short_pauses++;
       counts_only = 1'b1;

@@ -127,6 +127,10 @@ def test_generator_serves_its_design_dies_and_calibration():
     text = lut.svh(table, rule, ["test"])
     assert "function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(" in text
     assert "input logic [1:0] tp, input logic [3:0] tm, input logic [3:0] p, input logic b" in text
+    # an entry whose K lies beyond the reference counter would not fit the index: refused
+    table.entries[(lut.CAL_TRIM_P, lut.CAL_TRIM_M, lut.P_MAX + 1, 0)] = lut.Entry(True, False, 1, "calibration")
+    with pytest.raises(MeasurementError):
+        lut.svh(table, rule, ["test"])
 
 
 def test_model_corner_names():

@@ -30,7 +30,12 @@ Fix (rtl/jts_fdc.sv, jts/lut.py, rtl/gen_lut.py, the generated table and trim co
   prescaled edges in 3 to 4 reference periods (bench resolution's counts: N_OSC = 100 for
   M = 96 at 0 C, where the model had said 97).
 - Entries that a served die reaches only within 2 C beyond 0 to 70 C are designed from those
-  points; nothing is filled from a curve any more (132 valid entries against 120 before).
+  points. Dies up to 2x beyond the served range (0.35x to 4x) take the first or the last group's
+  words; the bins they reach are filled from the class's curve, so they convert with a resolution
+  that is not designed, as every die did with the old table's fills (a first cut left them out:
+  the planted fault header_source_narrow, a die near 0.5x, then ended its nominal conversions at
+  0 C in ERR, bench resolution gave no figure, and CI counted the fault as not caught). 145 valid
+  entries against 120 before.
 
 Attempts, bench resolution over the 48 dies (ss_cold / tt / ff_hot, model + converter RTL):
 1. The new index with the old trim rule (smallest half-octave window with K >= K_MIN at 70 C,
