@@ -264,6 +264,15 @@ def table(rows, head):
     return out
 
 
+def corner_table(run, bench, keys, head, more=None):
+    """A table of one bench's figures, a row a corner: its keys, then more(figures)'s columns."""
+    rows = []
+    for c in CORNERS:
+        r = run.bench(bench, c)
+        rows.append((c, *(fmt(r.get(k)) for k in keys), *(more(r) if more else ())))
+    return table(rows, ["corner"] + list(head))
+
+
 def write(run, stamp):
     fig, meta = per_corner(run)
     inacc = inaccuracy(run)
@@ -340,13 +349,8 @@ def write(run, stamp):
           "r = 1 / (N_fast S), N_fast the larger of the two counts; the target is 0.1 C. The resolution",
           "spread is the largest deviation of r from the target over 0 to 70 C, as a fraction of the",
           "target (100 max |r / 0.1 C - 1|). Each corner's nominal die, from the same run:", ""]
-    rows = []
-    for c in CORNERS:
-        r = run.bench("resolution", c)
-        rows.append((c, fmt(r.get("res_spread_pct")), fmt(r.get("res_min_mc")), fmt(r.get("res_max_mc")),
-                     fmt(r.get("conv_time_max_ms"))))
-    L += table(rows, ["corner", "resolution spread (%)", "lowest r (mC)", "highest r (mC)",
-                      "longest conversion (ms)"])
+    L += corner_table(run, "resolution", ("res_spread_pct", "res_min_mc", "res_max_mc", "conv_time_max_ms"),
+                      ["resolution spread (%)", "lowest r (mC)", "highest r (mC)", "longest conversion (ms)"])
     L += ["",
           f"Dies served: the table and trim rule serve every die whose f is {served[0]:.3f} to {served[1]:.3f} times",
           "its class's nominal die's (the corner's model die) at every temperature.",
@@ -379,23 +383,17 @@ def write(run, stamp):
                 for i, n in enumerate(rule["classes"])],
                ["class", "slope (1/C)", "rise70", "f70 edges (kHz)", "trim words of the groups, slowest first"])
     L += ["", "Calibration readings at each corner's nominal die (bench resolution, model + converter RTL):", ""]
-    rows = []
-    for c in CORNERS:
-        r = run.bench("resolution", c)
-        rows.append((c, fmt(r.get("cal_resolution_10c_mc")), fmt(r.get("cal_time_10c_ms")),
-                     fmt(r.get("cal_resolution_60c_mc")), fmt(r.get("cal_time_60c_ms")),
-                     "not run" if "trim_p" not in r else f"{int(r['trim_p'])} / {int(r['trim_m'])}"))
-    L += table(rows, ["corner", "resolution at 10 C (mC)", "time (ms)", "resolution at 60 C (mC)",
-                      "time (ms)", "trim words picked (TRIM_P / TRIM_M)"])
+    L += corner_table(run, "resolution", ("cal_resolution_10c_mc", "cal_time_10c_ms", "cal_resolution_60c_mc",
+                                          "cal_time_60c_ms"),
+                      ["resolution at 10 C (mC)", "time (ms)", "resolution at 60 C (mC)", "time (ms)",
+                       "trim words picked (TRIM_P / TRIM_M)"],
+                      lambda r: ("not run" if "trim_p" not in r else f"{int(r['trim_p'])} / {int(r['trim_m'])}",))
     L += ["", "## Noise (estimate)", "",
           "From ngspice .noise on the extracted core (bench noise): the header's and the cell's current",
           "noise turned into period jitter and into the temperature noise of one conversion at the",
           "0.1 C target (benches/noise.py states the method). Reported, not bound.", ""]
-    rows = []
-    for c in CORNERS:
-        n = run.bench("noise", c)
-        rows.append((c, fmt(n.get("est_period_jitter_ppm")), fmt(n.get("est_resolution_floor_mk"))))
-    L += table(rows, ["corner", "period jitter (ppm rms)", "temperature noise of a conversion (mK rms)"])
+    L += corner_table(run, "noise", ("est_period_jitter_ppm", "est_resolution_floor_mk"),
+                      ["period jitter (ppm rms)", "temperature noise of a conversion (mK rms)"])
     L += ["", "## Power and area", ""]
     flow = run.bench("flow", "")  # the flow runs once, with no corner
     if not flow:
@@ -407,7 +405,7 @@ def write(run, stamp):
         ("analog active current (tt, 1.8 V, 27 C)", fmt(act), "nA", "transistors (extracted core)"),
         ("analog powered-down current (ff, 2.0 V, 70 C)", fmt(pd), "nA", "transistors"),
         ("converter power", fmt(flow.get("power_uw")), "uW", "OpenROAD flow (bench flow)"),
-        ("converter area (cells)", fmt(flow.get("area_um2")), "um2", "OpenROAD flow (bench flow)"),
+        ("converter area (cells)", fmt(flow.get("area_um2"), 5), "um2", "OpenROAD flow (bench flow)"),
         ("converter setup / hold slack, worst of slow and fast", f"{fmt(flow.get('setup_slack_ns'))} / "
          f"{fmt(flow.get('hold_slack_ns'))}", "ns", "OpenROAD flow (bench flow)"),
         ("drawn core (header and ring)", "505.8", "um2", "layout/jts_core.py (31.59 x 16.01 um)"),

@@ -133,9 +133,6 @@ flow metrics):
 |---|---|---|---|---|
 | model's f against the extracted core, 0/27/70 C (model_agreement) | 0.12 % | 0.30 % | 0.13 % | <= 2 % |
 | model's S against the extracted core (model_s_error) | 0.96 % | 1.76 % | 0.52 % | <= 1 % (pending) |
-| resolution spread, model + converter RTL (resolution_spread; the converter before its rebuild) | 24.8 % | 18.4 % | 20.1 % | <= 25 % |
-| longest conversion, model + converter RTL (conversion_time; the converter before its rebuild) | 7.77 ms | 7.34 ms | 7.50 ms | <= 10 ms |
-| trim words of the corner's die (TRIM_P / TRIM_M) | 0 / 4 | 1 / 7 | 2 / 9 | - |
 | calibration reading at 10 C, model + RTL | 681 ms | 199 ms | 67 ms | reported |
 | noise estimate: period jitter; temperature noise of a conversion | 1590 ppm; 4.1 mK | 1576 ppm; 3.4 mK | 1129 ppm; 4.9 mK | reported |
 
@@ -144,47 +141,56 @@ checks, reset test 0 unknown output bits over 569 samples; flow: 0 violations, s
 ns, hold slack 0.115 ns, power 19.2 uW at the SDC's clock rates, 20,024 um2 of cells on a 30,426
 um2 die. The whole CI run: 1547 s, 100.3 core-minutes.
 
-### The rebuilt converter (design review H1-H5)
+### The converter (design review H1-H5) and its table for every served die
 
-From the CI run of 4543603 (`bash .ci/run` on a clean clone with an empty HOME: exit 0; pytest
-142 passed; `signoff run signoff/jalthermosc.toml` SIGNOFF OPEN, 33 of 34 spec items, the open one
+From the CI run of e190cd9 (`bash .ci/run` on a clean clone with an empty HOME: pytest 144 passed;
+`signoff run signoff/jalthermosc.toml` SIGNOFF OPEN, 35 of 36 spec items, the open one
 model_s_error (pending), 4 of 4 faults caught; `signoff/jts_core.toml` SIGNOFF PASS; make test
-1509 s on this 8-core machine, 78.5 core-minutes of benches as `.ci/run` counts them, the flow's
-own two threads counted once: it reports 14.7 core-minutes of its 9.4 minutes). View in each line.
+2012 s on this 8-core machine, 113.0 core-minutes of benches as `.ci/run` counts them, the flow's
+30.1 core-minutes of its 18.5 minutes among them). View in each line.
 
 | figure (row) | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
-| conversion error (conversion_typical, conversion; transistors + converter RTL) | 0.495 counts | 0.094 counts | 0.234 counts | <= 1 count |
-| its counts N_OSC / N_REF, trim P / M (bench macro) | 55 / 176, 1 / 32 | 269 / 138, 2 / 96 | 500 / 70, 4 / 192 | - |
-| firmware's reading of that conversion (bench macro; calibration readings and batch curve from the model) | -0.09 C at 0 C | 26.80 C at 27 C | 70.14 C at 70 C | reported |
-| resolution spread (resolution_spread; model + converter RTL) | 21.9 % | 18.7 % | 18.9 % | <= 25 % |
-| the same, dies scaled by 2^(k/8) (resolution_spread_scaled) | 23.3 % | 18.7 % | 18.9 % | <= 25 % |
-| longest conversion (conversion_time; model + converter RTL) | 7.74 ms | 7.28 ms | 7.43 ms | <= 10 ms |
-| one conversion at the corner's frequency and words (bench flow's simulation, converter RTL) | 5.73 ms | 4.44 ms | 2.37 ms | reported |
-| its dynamic power (bench flow: routed converter, the conversion's activity, Liberty ss_n40C_1v60 / tt_025C_1v80 / ff_100C_1v95) | 0.233 uW | 0.746 uW | 4.32 uW | reported |
-| the converter's energy of that conversion, dynamic and leakage | 1.34 nJ | 3.34 nJ | 40.7 nJ (leakage at 100 C) | reported |
+| conversion error (conversion_typical, conversion; transistors + converter RTL) | 0.109 counts | 0.110 counts | 0.462 counts | <= 1 count |
+| its counts N_OSC / N_REF, trim P / M (bench macro) | 57 / 182, 1 / 48 | 277 / 71, 1 / 192 | 535 / 75, 4 / 128 | - |
+| firmware's reading of that conversion (bench macro; calibration readings and batch curve from the model) | -0.05 C at 0 C | 26.82 C at 27 C | 70.06 C at 70 C | reported |
+| trim words of the corner's nominal die (TRIM_P / TRIM_M; bench resolution's calibration readings and the trim rule) | 0 / 5 | 0 / 9 | 2 / 8 | - |
+| resolution spread, 100 max \|r / 0.1 C - 1\| over 0 to 70 C (resolution_spread; model + converter RTL) | 21.0 % | 15.4 % | 15.4 % | <= 25 % |
+| its lowest and highest r (the same conversions) | 79.0 / 115.2 mC | 88.7 / 115.4 mC | 89.7 / 115.4 mC | - |
+| the same, dies scaled by 2^(k/8), k = 0..7 (resolution_spread_scaled) | 24.1 % | 17.9 % | 18.1 % | <= 25 % |
+| the same, dies scaled by 2^(k/32), k = -16..31, 0.71x to 1.96x (resolution_spread_dies) | 24.5 % | 17.9 % | 20.2 % | <= 25 % |
+| longest conversion (conversion_time; model + converter RTL) | 7.47 ms | 5.54 ms | 7.28 ms | <= 10 ms |
+| the same over the 48 dies (conversion_time_dies) | 8.35 ms | 7.25 ms | 8.81 ms | <= 10 ms |
+| the generator's own worst deviation over the served dies, every start phase (rtl/jts_fdc_trim.json; model, ideal counts) | 26.1 % | 20.1 % | 22.1 % | reported |
+| one conversion at the corner's frequency and words (bench flow's simulation, converter RTL) | 5.91 ms | 2.40 ms | 2.52 ms | reported |
+| its dynamic power (bench flow: routed converter, the conversion's activity, Liberty ss_n40C_1v60 / tt_025C_1v80 / ff_100C_1v95) | 0.246 uW | 0.903 uW | 4.42 uW | reported |
+| the converter's energy of that conversion, dynamic and leakage | 1.46 nJ | 2.18 nJ | 45.1 nJ (leakage at 100 C) | reported |
 
-- Converter RTL (bench fdc, once): 0 failures in 5,983 checks; 114 conversions with OSC stopped or
-  paused past the watchdog's limit while the window ran, 0 of them DONE; 302 DONEs watched by the
+- The table and trim rule serve every die whose f is 0.707 to 2.0 times its class's nominal die's;
+  dies up to 2x beyond convert with a resolution that is not designed. Bench resolution draws one
+  start phase a degree; at ss_cold the generator's worst case over every phase (26.1 %) is over
+  the 25 % limit, so a conversion at a phase the bench does not draw can miss it by about 1 %
+  (doc/notes, the resolution spread over off-nominal dies).
+- Converter RTL (bench fdc, once): 0 failures in 6,640 checks; 114 conversions with OSC stopped or
+  paused past the watchdog's limit while the window ran, 0 of them DONE; 328 DONEs watched by the
   monitor of N against DONE; reset test 0 unknown output bits over 569 samples, 0 failures in 363
   checks; the SoC model (model/jts_top_model.sv) read by firmware's sequence: 0 failures in 64
-  checks. Planted faults osc_watchdog_dead and osc_watchdog_64 caught.
+  checks. Planted faults osc_watchdog_dead and osc_watchdog_64 caught, and header_source_narrow by
+  bench resolution.
 - Flow (routed converter, the kit's slow and fast Liberty, 5 % derate): 0 violations, setup slack
-  318.9 ns, hold slack 0.101 ns, 0 unconstrained endpoints, no crossing without its own bound, the
-  largest bus skew 13.3 ns against bounds of a source period; 11,159 um2 of the converter's cells
-  (270 um2 of tap cells beside them) on a 16,990 um2 die (architecture budget 12,000 um2 of cells).
-- Leakage of the routed converter (report_power; the kit has no 70 C Liberty): 4.92 nW at
-  tt_025C_1v80, 1,483 nW at tt_100C_1v80, 12,845 nW at ff_100C_1v95, against the analog part's
+  319.0 ns, hold slack 0.125 ns, 0 unconstrained endpoints, no crossing without its own bound, the
+  largest bus skew 12.9 ns against bounds of a source period; 11,968 um2 of the converter's cells
+  (275 um2 of tap cells beside them) on an 18,191 um2 die (architecture budget 12,000 um2 of cells).
+- Leakage of the routed converter (report_power; the kit has no 70 C Liberty): 5.22 nW at
+  tt_025C_1v80, 1,566 nW at tt_100C_1v80, 13,480 nW at ff_100C_1v95, against the analog part's
   0.10 nA powered down (ff_hot).
-- Energy of one conversion at tt, converter and analog: 3.34 nJ (converter, above) and 0.25 nJ of
-  the analog part (its active current of 31.3 nA at 1.8 V, bench active, over the 4.44 ms
+- Energy of one conversion at tt, converter and analog: 2.18 nJ (converter, above) and 0.14 nJ of
+  the analog part (its active current of 31.3 nA at 1.8 V, bench active, over the 2.40 ms
   conversion: arithmetic on the two benches' figures, not a simulation of both at once).
-- Not met: the issue's "resolution spread no worse at any corner" at tt (18.72 % against 18.36 %:
-  one count at 49 C; doc/notes, the tt resolution spread one count wider).
 
 The datasheet (`doc/datasheet.md`, made by `make datasheet` from one whole sign-off run) has every
-row's figure per corner with its view and plots; the committed one comes from the sign-off run of
-8dffe1e (it says so), which had neither the converter's bench nor its flow.
+row's figure per corner with its view and plots; the committed one was written by doc/datasheet.py
+from the run folder of the CI run of e190cd9 above (it says so).
 
 `make corners` (bench macro at ss, tt, ff x 1.6, 2.0 V x 0, 70 C; extracted core with the
 converter's RTL, run at commit 1b4af5e with the generated look-up table and the trim rule's

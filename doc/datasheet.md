@@ -7,7 +7,7 @@ on a native-NMOS current-source header, a ratio-free level shifter, a long-chann
 switch (the analog part, on VDD), and a uniform-resolution frequency-to-digital converter
 (SystemVerilog on sky130_fd_sc_hd). f = P N_OSC / N_REF x 32768 Hz.
 
-Every figure below comes from one run: `signoff run signoff/jalthermosc.toml` by `make datasheet` at commit 8dffe1e (working tree with uncommitted changes), verdict OPEN. Its view is named beside it: *extracted core*
+Every figure below comes from one run: `signoff run signoff/jalthermosc.toml` by `make test` (`.ci/run` on a clean clone, empty HOME) at commit e190cd9 (working tree clean), verdict OPEN. Its view is named beside it: *extracted core*
 is the drawn core (header and ring) from its layout, capacitance only, with the level shifter
 and switch from their schematics; *model* is the real-number model (model/jts_osc_model.sv);
 *converter RTL* is rtl/jts_fdc.sv in Icarus. Noise figures are estimates from ngspice .noise.
@@ -21,7 +21,7 @@ and switch from their schematics; *model* is the real-number model (model/jts_os
 | START | in | rising edge: one conversion, received on CLK_REF 2 to 3 periods later (BUSY rises, DONE and ERR fall), started once the wake has ended (33 reference periods after EN); hold it, with the trim words, until BUSY rises; a rising edge during a conversion aborts it and starts a new one; none while EN or RST_N is low |
 | CLK_REF | in | 32.768 kHz reference |
 | RST_N | in | asynchronous reset of the converter, active low |
-| TRIM_P[1:0] | in | prescaler P = 1, 2, 4, 8 between OSC and the counters; also the look-up table's row (the die's class) |
+| TRIM_P[1:0] | in | prescaler P = 1, 2, 4, 8 between OSC and the counters; with TRIM_M, the look-up table's entries (the pair that the trim rule gives the die's group) |
 | TRIM_M[3:0] | in | window M = {1, 1.5} x 2^(3 + TRIM_M[3:1]) prescaled cycles (8 to 1536) |
 | BUSY, DONE, ERR | out | request received or converting (CLK_REF register); result held (CLK_REF register); no result: no OSC edge for 9 to 12 reference periods, a missing reference (ERR at once, BUSY held until it is back), K < 2, an estimate outside the table, overflow |
 | N_OSC[15:0], N_REF[15:0] | out | prescaled oscillator and reference cycles in the measured window: the converter's counters, frozen at least one reference period before DONE rises and held while it is high (read them after synchronising DONE) |
@@ -35,6 +35,8 @@ and switch from their schematics; *model* is the real-number model (model/jts_os
 | temperature | 0 |  | 70 | C |
 | reference |  | 32.768 |  | kHz |
 | corners | ss_cold (ss, 1.6 V, 0 C, R/C high) | tt (1.8 V, 27 C) | ff_hot (ff, 2.0 V, 70 C, R/C low) |  |
+
+Characterised at the ss, tt and ff corners only. At the kit's fs corner the level shifter passes no ring edge, so OSC stays high and every conversion ends in ERR.
 
 ## Results (minimum, typical and maximum over the three corners)
 
@@ -51,11 +53,13 @@ and switch from their schematics; *model* is the real-number model (model/jts_os
 | active analog current | 31.3 | 31.3 | 31.3 | nA | transistors (extracted core) | active |
 | model frequency error (0, 27, 70 C) | 0.123 | 0.297 | 0.297 | % | model against transistors | model |
 | model S error (0, 27, 70 C) | 0.516 | 1.76 | 1.76 | % | model against transistors | model |
-| resolution spread, 0 to 70 C | 18.4 | 18.4 | 24.8 | % | model + converter RTL | resolution |
-| longest conversion, 0 to 70 C | 7.34 | 7.34 | 7.77 | ms | model + converter RTL | resolution |
-| resolution spread, f scaled by 2^(k/8) | 18.4 | 18.4 | 24.8 | % | model + converter RTL | resolution |
-| conversion error (one conversion) | 0.0994 | 0.0994 | 0.476 | counts | transistors + converter RTL | macro |
-| conversion time (BUSY to DONE) | 2.26 | 4.36 | 5.74 | ms | transistors + converter RTL | macro |
+| resolution spread, 0 to 70 C | 15.4 | 15.4 | 21 | % | model + converter RTL | resolution |
+| longest conversion, 0 to 70 C | 5.54 | 5.54 | 7.47 | ms | model + converter RTL | resolution |
+| resolution spread, f scaled by 2^(k/8), k = 0..7 | 17.9 | 17.9 | 24.1 | % | model + converter RTL | resolution |
+| resolution spread, f scaled by 2^(k/32), k = -16..31 | 17.9 | 17.9 | 24.5 | % | model + converter RTL | resolution |
+| longest conversion, f scaled by 2^(k/32), k = -16..31 | 7.25 | 7.25 | 8.81 | ms | model + converter RTL | resolution |
+| conversion error (one conversion) | 0.109 | 0.11 | 0.462 | counts | transistors + converter RTL | macro |
+| conversion time (BUSY to DONE) | 2.93 | 2.93 | 6.38 | ms | transistors + converter RTL | macro |
 | period jitter (estimate) | 1.13e+03 | 1.58e+03 | 1.59e+03 | ppm | extracted core, .noise | noise |
 | temperature noise of one conversion (estimate) | 3.39 | 3.39 | 4.92 | mK | extracted core, .noise | noise |
 | powered-down analog current | 0.101 |  | 0.101 | nA | transistors (extracted core) | idle |
@@ -75,11 +79,13 @@ Per corner (blank: the specification defines the figure at another corner only):
 | active analog current |  | 31.3 |  | nA |
 | model frequency error (0, 27, 70 C) | 0.123 | 0.297 | 0.13 | % |
 | model S error (0, 27, 70 C) | 0.957 | 1.76 | 0.516 | % |
-| resolution spread, 0 to 70 C | 24.8 | 18.4 | 20.1 | % |
-| longest conversion, 0 to 70 C | 7.77 | 7.34 | 7.5 | ms |
-| resolution spread, f scaled by 2^(k/8) | 24.8 | 18.4 | 20.1 | % |
-| conversion error (one conversion) | 0.476 | 0.0994 | 0.237 | counts |
-| conversion time (BUSY to DONE) | 5.74 | 4.36 | 2.26 | ms |
+| resolution spread, 0 to 70 C | 21 | 15.4 | 15.4 | % |
+| longest conversion, 0 to 70 C | 7.47 | 5.54 | 7.28 | ms |
+| resolution spread, f scaled by 2^(k/8), k = 0..7 | 24.1 | 17.9 | 18.1 | % |
+| resolution spread, f scaled by 2^(k/32), k = -16..31 | 24.5 | 17.9 | 20.2 | % |
+| longest conversion, f scaled by 2^(k/32), k = -16..31 | 8.35 | 7.25 | 8.81 | ms |
+| conversion error (one conversion) | 0.109 | 0.11 | 0.462 | counts |
+| conversion time (BUSY to DONE) | 6.38 | 2.93 | 3.05 | ms |
 | period jitter (estimate) | 1.59e+03 | 1.58e+03 | 1.13e+03 | ppm |
 | temperature noise of one conversion (estimate) | 4.14 | 3.39 | 4.92 | mK |
 | powered-down analog current |  |  | 0.101 | nA |
@@ -88,7 +94,9 @@ Per corner (blank: the specification defines the figure at another corner only):
 
 Each mismatch sample (30 a corner, fixed seeds, 1.8 V, extracted core) is read through the
 corner's batch curve (a cubic in ln f fitted to the nominal die at 0, 10, 35, 60, 70 C) and
-trimmed at 10 and 60 C. The untrimmed spread is 3 sigma of the reading with no trim.
+trimmed at 10 and 60 C. The band is mean ± 3 sigma of each sample's error of largest magnitude
+among 0, 35 and 70 C, not a bound on the error at each temperature. The untrimmed spread is
+3 sigma of the reading with no trim.
 
 | corner | mean +- 3 sigma (C) | mean (sigma) (C) | systematic part (C) | untrimmed spread, 3 sigma (C) |
 |---|---|---|---|---|
@@ -106,30 +114,57 @@ trimmed at 10 and 60 C. The untrimmed spread is 3 sigma of the reading with no t
 
 One conversion at each whole degree from 0 to 70 C at each corner (model + converter RTL),
 each die trimmed by the trim rule below from its own calibration readings. The resolution is
-r = 1 / (N_fast S), N_fast the larger of the two counts; the target is 0.1 C.
+r = 1 / (N_fast S), N_fast the larger of the two counts; the target is 0.1 C. The resolution
+spread is the largest deviation of r from the target over 0 to 70 C, as a fraction of the
+target (100 max |r / 0.1 C - 1|). Each corner's nominal die, from the same run:
+
+| corner | resolution spread (%) | lowest r (mC) | highest r (mC) | longest conversion (ms) |
+|---|---|---|---|---|
+| ss_cold | 21 | 79 | 115 | 7.47 |
+| tt | 15.4 | 88.7 | 115 | 5.54 |
+| ff_hot | 15.4 | 89.7 | 115 | 7.28 |
+
+Dies served: the table and trim rule serve every die whose f is 0.707 to 2.000 times
+its class's nominal die's (the corner's model die) at every temperature.
+Dies up to 2 times beyond that range take the first or the last group's trim words and
+convert, with a resolution that is not designed (the table's entries for them are filled from the
+class's curve); further out, conversions at some temperatures end in ERR. Bench resolution runs the
+nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each with one fixed-seed
+start phase a degree (the rows above). The generator's own reckoning over every start phase (K
+either way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives
+these worst deviations of r from 0.1 C over the served dies, which a conversion at a phase that
+the bench does not draw can reach:
+
+| class | worst deviation over the served dies (%) | longest conversion (ms) |
+|---|---|---|
+| ss_cold | 26.1 | 8.68 |
+| tt | 20.1 | 7.50 |
+| ff_hot | 22.1 | 9.00 |
 
 ![resolution and conversion time](datasheet_resolution.png)
 
 ## Trim procedure
 
 1. At 10 C and at 60 C, convert with the calibration word TRIM_P = 3, TRIM_M = 15 (P = 8, M = 1536); f10, f60 = 8 N_OSC / N_REF x 32768 Hz. Keep both readings for the two-point trim.
-2. s = ln(f60 / f10) / 50. The die's class is the one whose slope lies nearest s; it gives TRIM_P.
-3. f70 = f60 exp(rise70 ln(f60 / f10)) with the class's rise70; TRIM_M is the smallest window M (of the class's half step h, where h is fixed) with M P 32768 / f70 >= K_MIN.
+2. s = ln(f60 / f10) / 50. The die's class is the one whose slope lies nearest s.
+3. f70 = f60 exp(rise70 ln(f60 / f10)) with the class's rise70. The class's f70 edges cut its dies into groups: the die's trim words (TRIM_P / TRIM_M) are those of group i, i the count of the class's edges at or below f70 (the first group's when none is).
 4. Temperature: T = G(ln f) trimmed to the two readings (the batch curve of the die's class).
 
-| class | TRIM_P | slope (1/C) | rise70 | K_MIN | h |
-|---|---|---|---|---|---|
-| ss_cold | 0 | 0.042343 | 0.14279 | 4 | either |
-| tt | 1 | 0.035595 | 0.13686 | 9 | either |
-| ff_hot | 2 | 0.028589 | 0.13726 | 19 | either |
+Trim words that no group has end every conversion in ERR (no valid entry).
+
+| class | slope (1/C) | rise70 | f70 edges (kHz) | trim words of the groups, slowest first |
+|---|---|---|---|---|
+| ss_cold | 0.042343 | 0.14279 | 153.45, 184.47, 226.62, 290.72 | 0 / 2, 0 / 4, 0 / 5, 0 / 6, 0 / 7 |
+| tt | 0.035595 | 0.13686 | 428.40, 592.86, 697.44 | 0 / 8, 0 / 9, 1 / 8, 1 / 9 |
+| ff_hot | 0.028589 | 0.13726 | 845.05, 1261.58 | 2 / 7, 2 / 8, 2 / 9 |
 
 Calibration readings at each corner's nominal die (bench resolution, model + converter RTL):
 
 | corner | resolution at 10 C (mC) | time (ms) | resolution at 60 C (mC) | time (ms) | trim words picked (TRIM_P / TRIM_M) |
 |---|---|---|---|---|---|
-| ss_cold | 0.832 | 681 | 11.7 | 82.1 | 0 / 4 |
-| tt | 3.25 | 199 | 25.1 | 33.8 | 1 / 7 |
-| ff_hot | 11.7 | 67.3 | 31.4 | 16.3 | 2 / 9 |
+| ss_cold | 0.83 | 682 | 11.6 | 82.2 | 0 / 5 |
+| tt | 3.24 | 200 | 25 | 34 | 0 / 9 |
+| ff_hot | 11.7 | 67.5 | 31.2 | 16.4 | 2 / 8 |
 
 ## Noise (estimate)
 
@@ -149,9 +184,9 @@ noise turned into period jitter and into the temperature noise of one conversion
 |---|---|---|---|
 | analog active current (tt, 1.8 V, 27 C) | 31.3 | nA | transistors (extracted core) |
 | analog powered-down current (ff, 2.0 V, 70 C) | 0.101 | nA | transistors |
-| converter power | not run | uW | OpenROAD flow (bench flow) |
-| converter area (cells) | not run | um2 | OpenROAD flow (bench flow) |
-| converter setup / hold slack, worst of slow and fast | not run / not run | ns | OpenROAD flow (bench flow) |
+| converter power | 0.908 | uW | OpenROAD flow (bench flow) |
+| converter area (cells) | 11968 | um2 | OpenROAD flow (bench flow) |
+| converter setup / hold slack, worst of slow and fast | 319 / 0.125 | ns | OpenROAD flow (bench flow) |
 | drawn core (header and ring) | 505.8 | um2 | layout/jts_core.py (31.59 x 16.01 um) |
 
 ![the drawn core](jts_core_layout.png)
@@ -161,9 +196,4 @@ noise turned into period jitter and into the temperature noise of one conversion
 - `make corners` (twelve macro runs at 1.6 and 2.0 V, 0 and 70 C), `make lshift-mc` and
   `make crossings` run outside CI; the README gives their last figures and runs.
 - Rows left open by this run are in signoff/pending with their reasons:
-  - fdc_bench: fail: there is no [[bench]] named fdc yet
-  - fdc_reset: fail: there is no [[bench]] named fdc yet
-  - flow_violations: fail: there is no [[bench]] named flow yet
-  - flow_setup_slack: fail: there is no [[bench]] named flow yet
-  - flow_hold_slack: fail: there is no [[bench]] named flow yet
   - model_s_error: fail: 1.762121 % (at most 1) at tt; 3 values from 0.51563 to 1.7621, 1 outside
