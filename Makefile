@@ -119,7 +119,7 @@ model-fit: py-deps $(CORE_GDS)
 
 # The converter's look-up table and trim rule from the model (rtl/gen_lut.py): writes
 # rtl/jts_fdc_lut.svh and rtl/jts_fdc_trim.json (committed, generated) and build/lut/report.md.
-# About 10 minutes on one core (the search for each class's groups of dies).
+# About 20 minutes on one core (the search for each class's groups of dies on the 0.1 C grid).
 lut: py-deps
 	$(PYTHON) rtl/gen_lut.py --out-dir build/lut
 

@@ -7,7 +7,9 @@ signoff runs it once a corner, in $SIGNOFF_DIR, with $SIGNOFF_CORNER and $SIGNOF
 corner's die is the model's nominal die at the corner (model/jts_osc_model.sv, its coefficients
 for the corner, at the corner's supply). The project's rows add the same die with f scaled by
 2^(k/32), k = -16..31 (0.71 to 1.96 times the nominal die's f: no die is the nominal one), of
-which the dies 2^(k/8), k = 0..7, are the design review R1's set. For each die, in Icarus
+which the dies 2^(k/8), k = 0..7, are the design review R1's set; and the same 48 dies at six
+start phases a degree (a chip's conversions start at any phase of the free-running oscillator
+against the reference). For each die, in Icarus
 (tb/jts_fdc_res_tb.sv, rtl/jts_fdc.sv):
 1. the two calibration readings, at 10 and 60 C with the calibration word (P = 8, M = 1536):
    f10, f60 = 8 N_OSC / N_REF x 32768 Hz;
@@ -15,24 +17,31 @@ which the dies 2^(k/8), k = 0..7, are the design review R1's set. For each die, 
    and TRIM_M from the two readings;
 3. one conversion at each whole degree from 0 to 70 C with those trim words, each with its own
    fixed-seed starting phase of the oscillator and of EN against the reference (each die its own
-   seeded stream, so that a die's phases do not depend on which other dies run).
+   seeded stream, so that a die's phases do not depend on which other dies run);
+4. five more conversions at each whole degree with the same trim words, each at the next phases of
+   the die's stream: with the conversion of step 3, six start phases a degree.
 r(T) = 1 / (N_fast S(T)), N_fast the larger of N_OSC and N_REF, S(T) = d ln f / dT of the model
 at the corner (from f at T - 0.5 and T + 0.5 C); res_spread_pct = 100 max |r / 0.1 C - 1| over the
-71 conversions; conv_time_max_ms the longest from START's rising edge to DONE's.
+71 conversions of step 3; conv_time_max_ms the longest from START's rising edge to DONE's.
 
 Prints, for the nominal die: res_spread_pct, conv_time_max_ms, its trim words, its worst
 temperature, its calibration readings' resolution and time; over R1's eight dies:
 res_spread_scaled_pct and conv_time_scaled_max_ms; over all 48 dies: res_spread_dies_pct,
-conv_time_dies_max_ms and the worst die's scale res_dies_worst_scale; conversions_failed (jobs of
-any die without DONE, or with ERR). Each die's trim words and figures go to stderr. A nominal
+conv_time_dies_max_ms and the worst die's scale res_dies_worst_scale; over all 48 dies at the six
+phases a degree (steps 3 and 4, 426 conversions a die): res_spread_phases_pct,
+conv_time_phases_max_ms, the worst conversion's die res_phases_worst_scale, temperature
+res_phases_worst_temp_c and r res_phases_worst_mc, and res_phases_over_count, the conversions whose
+|r / 0.1 C - 1| exceeds 25 %; conversions_failed (jobs of any die without DONE, or with ERR). Each die's trim words and figures go to stderr. A nominal
 conversion without DONE, or with ERR, leaves its figure unmade: the bench exits 1.
 """
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -47,10 +56,16 @@ from jts.resolution import res_spread_pct, resolution_c  # noqa: E402
 TEMPS = tuple(float(t) for t in range(0, 71))    # each whole degree, the specification
 DIES_K = tuple(range(-16, 32))                   # f scaled by 2^(k/32); k = 0 is the nominal die
 R1_K = tuple(range(0, 32, 4))                    # 2^(k/8), k = 0..7: the design review R1's dies
+PHASES = 6                                       # start phases a degree (step 3's and five more)
+SPREAD_LIMIT_PCT = 25.0                          # the specification, res_spread_pct
 S_STEP_C = 0.5
 SEED = 20261222
 CAL_TIMEOUT_MS = 2000.0
 CONV_TIMEOUT_MS = 50.0
+# vvp processes at once: a fixed count, so the figures do not depend on the machine (each job's
+# counts are its own), and the wall time stays near a quarter of the CPU time
+CONV_PROCS = 4
+CPU_WALL = [0.0, 0.0]                            # the vvp processes' CPU and wall seconds
 TRIM_JSON = os.path.join(ROOT, "rtl", "jts_fdc_trim.json")
 _CONV = re.compile(r"^conv (\d+) ([01]) ([01]) (\d+) (\d+) (\S+)$")
 
@@ -63,22 +78,47 @@ def run(cmd, cwd, what):
 
 
 def conversions(work, vvp, jobs, timeout_ms, tag):
-    """Runs the jobs (tuples of the job line); returns [(done, err, n_osc, n_ref, t_ms)]."""
-    path = os.path.join(work, f"jobs_{tag}.txt")
-    with open(path, "w") as fh:
-        for j in jobs:
-            fh.write(" ".join(f"{x:.9g}" if isinstance(x, float) else str(x) for x in j) + "\n")
-    out = run(["vvp", "-n", vvp, f"+jobs={path}", f"+timeout_ms={timeout_ms:g}"], work, f"vvp ({tag})")
-    with open(os.path.join(work, f"conv_{tag}.log"), "w") as fh:
-        fh.write(out)
-    got = []
-    for line in out.splitlines():
-        m = _CONV.match(line.strip())
-        if m:
-            got.append((int(m.group(2)), int(m.group(3)), int(m.group(4)), int(m.group(5)),
-                        float(m.group(6))))
-    if len(got) != len(jobs) or f"jobs {len(jobs)}" not in out:
-        raise MeasurementError(f"the conversion bench printed {len(got)} of {len(jobs)} jobs ({tag})")
+    """Runs the jobs (tuples of the job line) in CONV_PROCS vvp processes at once, job i in process
+    i mod CONV_PROCS (each job sets its own phases against the reference, so a job's counts do not
+    depend on the jobs run before it in its process); returns [(done, err, n_osc, n_ref, t_ms)] in
+    the jobs' order, and adds the processes' CPU and wall seconds to CPU_WALL."""
+    n = min(CONV_PROCS, len(jobs))
+    procs = []
+    t0, c0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    for i in range(n):
+        path = os.path.join(work, f"jobs_{tag}_{i}.txt")
+        with open(path, "w") as fh:
+            for j in jobs[i::n]:
+                fh.write(" ".join(f"{x:.9g}" if isinstance(x, float) else str(x) for x in j) + "\n")
+        log = open(os.path.join(work, f"conv_{tag}_{i}.log"), "w+")
+        procs.append((subprocess.Popen(["vvp", "-n", vvp, f"+jobs={path}", f"+timeout_ms={timeout_ms:g}"],
+                                       cwd=work, stdout=log, stderr=subprocess.STDOUT, text=True), log))
+    outs = []
+    for p, log in procs:
+        rc = p.wait()
+        log.seek(0)
+        out = log.read()
+        log.close()
+        if rc != 0:
+            raise MeasurementError(f"vvp ({tag}) exited {rc}: {out.strip()[-800:]}")
+        outs.append(out)
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_WALL[0] += (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+    CPU_WALL[1] += time.monotonic() - t0
+    got = [None] * len(jobs)
+    for i, out in enumerate(outs):
+        mine = list(range(i, len(jobs), n))
+        rows = []
+        for line in out.splitlines():
+            m = _CONV.match(line.strip())
+            if m:
+                rows.append((int(m.group(2)), int(m.group(3)), int(m.group(4)), int(m.group(5)),
+                             float(m.group(6))))
+        if len(rows) != len(mine) or f"jobs {len(mine)}" not in out:
+            raise MeasurementError(f"the conversion bench printed {len(rows)} of {len(mine)} jobs "
+                                   f"({tag}, process {i})")
+        for j, row in zip(mine, rows):
+            got[j] = row
     return got
 
 
@@ -105,7 +145,7 @@ def main():
     vdd = float(signoff_env("SIGNOFF_VDD"))
     rule = lut.load_rule(TRIM_JSON)
     scale = {k: 2.0 ** (k / 32) for k in DIES_K}
-    ph = {k: phases(corner, k, len(lut.CAL_TEMPS) + len(TEMPS)) for k in DIES_K}
+    ph = {k: phases(corner, k, len(lut.CAL_TEMPS) + PHASES * len(TEMPS)) for k in DIES_K}
 
     vvp = os.path.join(work, "jts_fdc_res_tb.vvp")
     run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-I", os.path.join(ROOT, "model"),
@@ -144,20 +184,23 @@ def main():
                 emit(f"cal_resolution_{t:g}c_mc", 1e3 * resolution_c([max(o, r)], [sens[int(t)]])[0])
                 emit(f"cal_time_{t:g}c_ms", ms)
 
-    # 2. one conversion at each whole degree, every die that has its trim words
+    # 3. and 4. conversions at each whole degree, every die that has its trim words: phase 0 is
+    # step 3's (the rows on one phase a degree), phases 1 .. 5 step 4's
     jobs, owner = [], []
+    n0 = len(lut.CAL_TEMPS)
     for k in DIES_K:
         if k not in trims:
             continue
         tp, tm = trims[k][:2]
-        for j, t in enumerate(TEMPS):
-            jobs.append((corner, vdd, scale[k], t, tp, tm) + ph[k][len(lut.CAL_TEMPS) + j])
-            owner.append(k)
+        for q in range(PHASES):
+            for j, t in enumerate(TEMPS):
+                jobs.append((corner, vdd, scale[k], t, tp, tm) + ph[k][n0 + q * len(TEMPS) + j])
+                owner.append((k, q, j))
     got = conversions(work, vvp, jobs, CONV_TIMEOUT_MS, "conversions")
 
-    figures = {}
+    figures, all_phases = {}, []
     for k in DIES_K:
-        rows = [g for g, o in zip(got, owner) if o == k]
+        rows = [g for g, o in zip(got, owner) if o[0] == k and o[1] == 0]
         if not rows:
             continue
         ok = [(j, g) for j, g in enumerate(rows) if g[0] and not g[1]]
@@ -192,6 +235,17 @@ def main():
             r = resolution_c(np.array([max(g[2], g[3]) for _, g in ok], float), sens[idx])
             w = int(np.argmax(np.abs(r / 0.1 - 1)))
             figures[k] = (res_spread_pct(r), max(g[4] for _, g in ok), TEMPS[idx[w]])
+        # step 4: the die's other phases; every phase's conversion with DONE and no ERR counts
+        more = [(o[2], g) for g, o in zip(got, owner) if o[0] == k and o[1] > 0]
+        bad = sum(1 for _, g in more if not (g[0] and not g[1]))
+        failed += bad
+        if bad:
+            print(f"die 2^({k}/32): {bad} of {len(more)} conversions at the other phases ended "
+                  f"without DONE or with ERR", file=sys.stderr)
+        for j, g in [(j, g) for j, g in enumerate(rows)] + more:
+            if g[0] and not g[1]:
+                r = float(resolution_c([max(g[2], g[3])], [sens[j]])[0])
+                all_phases.append((100 * abs(r / 0.1 - 1), k, TEMPS[j], r, g))
     for k in DIES_K:
         if k in figures:
             tp, tm, cls = trims[k]
@@ -206,7 +260,25 @@ def main():
         emit(f"conv_time_{tag}_max_ms", got_w[1])
         if tag == "dies":
             emit("res_dies_worst_scale", scale[got_w[2]])
+    if not all_phases:
+        raise MeasurementError(f"{corner_name}: no conversion at the six phases ended with DONE")
+    dev, kw, tw, rw, gw = max(all_phases, key=lambda x: x[0])
+    over = [x for x in all_phases if x[0] > SPREAD_LIMIT_PCT]
+    emit("res_spread_phases_pct", dev)
+    emit("conv_time_phases_max_ms", max(x[4][4] for x in all_phases))
+    emit("res_phases_worst_scale", scale[kw])
+    emit("res_phases_worst_temp_c", tw)
+    emit("res_phases_worst_mc", 1e3 * rw)
+    emit("res_phases_over_count", len(over))
+    emit("res_phases_conversions", len(all_phases))
+    for d, k, t, r, g in sorted(over, reverse=True):
+        print(f"six phases: die 2^({k}/32) = {scale[k]:.4f}, {t:g} C, TRIM_P {trims[k][0]}, TRIM_M "
+              f"{trims[k][1]}: N_OSC {g[2]}, N_REF {g[3]}, r = {1e3 * r:.1f} mC, {d:.2f} %", file=sys.stderr)
     emit("conversions_failed", failed)
+    # the vvp processes' own core-minutes and wall minutes (.ci/run adds the difference to the
+    # bench's wall time, which it counts as one core)
+    emit("conv_core_min", CPU_WALL[0] / 60.0)
+    emit("conv_wall_min", CPU_WALL[1] / 60.0)
 
 
 if __name__ == "__main__":

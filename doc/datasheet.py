@@ -135,6 +135,8 @@ def per_corner(run):
         "resolution", "res_spread_dies_pct")
     put("longest conversion, f scaled by 2^(k/32), k = -16..31", "ms", md + " + converter RTL",
         "resolution", "conv_time_dies_max_ms")
+    put("resolution spread, the same dies at six start phases a degree", "%", md + " + converter RTL",
+        "resolution", "res_spread_phases_pct")
     put("conversion error (one conversion)", "counts", rt, "macro", "conversion_err_counts")
     put("conversion time (BUSY to DONE)", "ms", rt, "macro", "conv_time_ms")
     put("period jitter (estimate)", "ppm", "extracted core, .noise", "noise", "est_period_jitter_ppm")
@@ -357,14 +359,26 @@ def write(run, stamp):
           f"Dies up to {rule['extend_factor']:g} times beyond that range take the first or the last group's trim words and",
           "convert, with a resolution that is not designed (the table's entries for them are filled from the",
           "class's curve); further out, conversions at some temperatures end in ERR. Bench resolution runs the",
-          "nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each with one fixed-seed",
-          "start phase a degree (the rows above). The generator's own reckoning over every start phase (K",
-          "either way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives",
-          "these worst deviations of r from 0.1 C over the served dies, which a conversion at a phase that",
-          "the bench does not draw can reach:", ""]
+          "nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each at six fixed-seed",
+          "start phases of the oscillator against the reference a degree (426 conversions a die):", ""]
+    L += corner_table(run, "resolution", ("res_spread_dies_pct", "res_spread_phases_pct", "res_phases_worst_scale",
+                                          "res_phases_worst_temp_c", "res_phases_worst_mc",
+                                          "conv_time_phases_max_ms"),
+                      ["spread, one phase a degree (%)", "spread, six phases a degree (%)", "its die (x nominal)",
+                       "its temperature (C)", "its r (mC)", "longest conversion (ms)"])
+    over = [n for i, n in enumerate(rule["classes"]) if rule["served_worst_pct"][i] > 25.0]
+    L += ["",
+          "A conversion starts at any phase. The generator's own reckoning over every start phase (K either",
+          "way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives these",
+          "worst deviations of r from 0.1 C over the served dies" +
+          (":" if not over else
+           f". At {', '.join(over)} some conversions miss the 25 % row at unfavourable start phases, by the "
+           "figure below: the ss ring runs slower than the reference below about 20 C even at P = 1, so the "
+           "window closes on the oscillator across a bin 1.5x wide in f, where r follows f / S, and the start "
+           "phase moves K and the window's end by a count (signoff/pending)."), ""]
     L += table([(n, f"{rule['served_worst_pct'][i]:.1f}", f"{rule['served_longest_ms'][i]:.2f}")
                 for i, n in enumerate(rule["classes"])],
-               ["class", "worst deviation over the served dies (%)", "longest conversion (ms)"])
+               ["class", "worst deviation over the served dies, every start phase (%)", "longest conversion (ms)"])
     L += ["", "![resolution and conversion time](datasheet_resolution.png)", ""]
     L += ["## Trim procedure", "",
           f"1. At 10 C and at 60 C, convert with the calibration word TRIM_P = {rule['calibration_word']['trim_p']}, "

@@ -44,6 +44,10 @@ The second review's cases, in brief:
      - the table served only dies 2^(k/8), k = 0..7
      - rows resolution_spread_dies, conversion_time_dies (dies 2^(k/32), k = -16..31)
      - shown (bench resolution, model): 24.5/17.9/20.2 %, 7.6/7.3/8.8 ms; index {TRIM_P, TRIM_M, p, b}; doc/notes
+   * - R1c
+     - bench resolution drew one start phase a degree
+     - row resolution_spread_phases (six phases a degree)
+     - partly: the row holds; every phase at ss_cold reaches 25.9 % (0.25 C steps, model), a floor of the bins; pending; doc/notes
    * - R2
      - one LUT does not know S
      - resolution rows; the LUT generator's worst bin per trim

@@ -36,7 +36,10 @@ from jts import lut, oscmodel, trim  # noqa: E402
 from jts.errors import MeasurementError  # noqa: E402
 
 GRID_C = 0.1
-SEARCH_GRID_C = 0.2
+# The search for the groups scores on the final grid: the ss_cold cut that a 0.2 C grid chose
+# scores 26.15 % on the 0.1 C grid, this one 25.99 % (doc/notes, the resolution spread at other
+# start phases).
+SEARCH_GRID_C = GRID_C
 PLAN_GRID = 64                 # group edges on a grid of 2^(1/64) of the nominal die's f
 SPREAD_LIMIT_PCT = 25.0
 # The rows (TRIM_P, hence P) that each class's groups may use, in the model's order of corners.

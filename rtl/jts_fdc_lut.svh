@@ -5,7 +5,7 @@
 // Index {TRIM_P, TRIM_M, p, b}: p the leading one of K (the reference cycles in the
 // estimation window of M prescaled cycles), b the bit below it. One class a corner, its dies
 // (the nominal die with f scaled by 0.707 to 2.000) in groups, each group its own trim
-// words (TRIM_P / TRIM_M): ss_cold 0 / 2, 0 / 4, 0 / 5, 0 / 6, 0 / 7; tt 0 / 8, 0 / 9, 1 / 8, 1 / 9; ff_hot 2 / 7, 2 / 8, 2 / 9.
+// words (TRIM_P / TRIM_M): ss_cold 0 / 2, 0 / 3, 0 / 4, 0 / 5, 0 / 6, 0 / 7; tt 0 / 8, 0 / 9, 1 / 8, 1 / 9; ff_hot 2 / 7, 2 / 8, 2 / 9.
 // Each entry's stop count is the one that holds r = 1 / (N_fast S) nearest 0.1 C over its group's
 // dies from 0 to 70 C; entries that they reach only within 2 C beyond that range have the
 // stop count of their own points; 'filled' entries, for dies up to 2 times beyond the served
@@ -35,27 +35,38 @@ function automatic logic [JTS_LUT_W-1:0] jts_fdc_lut(
     11'b00_0010_0110_0: r = {1'b1, 1'b0, 10'd40};  // tp 0 tm 2 p 6 b 0: on osc, worst 9.1 %, 6.21 ms
     11'b00_0010_0110_1: r = {1'b1, 1'b0, 10'd23};  // tp 0 tm 2 p 6 b 1: on osc, filled from the class's curve (dies beyond the served range)
     11'b00_0010_0111_0: r = {1'b1, 1'b0, 10'd15};  // tp 0 tm 2 p 7 b 0: on osc, filled from the class's curve (dies beyond the served range)
-    11'b00_0100_0010_0: r = {1'b1, 1'b1, 10'd64};  // tp 0 tm 4 p 2 b 0: on ref, worst 2.6 %, 2.18 ms
-    11'b00_0100_0010_1: r = {1'b1, 1'b1, 10'd72};  // tp 0 tm 4 p 2 b 1: on ref, worst 14.3 %, 2.43 ms
-    11'b00_0100_0011_0: r = {1'b1, 1'b1, 10'd89};  // tp 0 tm 4 p 3 b 0: on ref, worst 20.4 %, 2.96 ms
-    11'b00_0100_0011_1: r = {1'b1, 1'b1, 10'd113};  // tp 0 tm 4 p 3 b 1: on ref, worst 16.0 %, 3.71 ms
-    11'b00_0100_0100_0: r = {1'b1, 1'b1, 10'd148};  // tp 0 tm 4 p 4 b 0: on ref, worst 19.4 %, 4.80 ms
-    11'b00_0100_0100_1: r = {1'b1, 1'b1, 10'd193};  // tp 0 tm 4 p 4 b 1: on ref, worst 14.8 %, 6.20 ms
-    11'b00_0100_0101_0: r = {1'b1, 1'b0, 10'd177};  // tp 0 tm 4 p 5 b 0: on osc, worst 26.2 %, 8.45 ms
-    11'b00_0100_0101_1: r = {1'b1, 1'b0, 10'd116};  // tp 0 tm 4 p 5 b 1: on osc, worst 20.1 %, 7.48 ms
-    11'b00_0100_0110_0: r = {1'b1, 1'b0, 10'd78};  // tp 0 tm 4 p 6 b 0: on osc, worst 26.0 %, 7.63 ms
-    11'b00_0100_0110_1: r = {1'b1, 1'b0, 10'd51};  // tp 0 tm 4 p 6 b 1: on osc, worst 17.5 %, 6.80 ms
-    11'b00_0100_0111_0: r = {1'b1, 1'b0, 10'd41};  // tp 0 tm 4 p 7 b 0: on osc, worst 4.1 %, 5.90 ms
+    11'b00_0011_0010_0: r = {1'b1, 1'b1, 10'd77};  // tp 0 tm 3 p 2 b 0: on ref, worst 6.9 %, 2.59 ms
+    11'b00_0011_0010_1: r = {1'b1, 1'b1, 10'd86};  // tp 0 tm 3 p 2 b 1: on ref, worst 15.2 %, 2.87 ms
+    11'b00_0011_0011_0: r = {1'b1, 1'b1, 10'd111};  // tp 0 tm 3 p 3 b 0: on ref, worst 19.0 %, 3.65 ms
+    11'b00_0011_0011_1: r = {1'b1, 1'b1, 10'd142};  // tp 0 tm 3 p 3 b 1: on ref, worst 14.0 %, 4.61 ms
+    11'b00_0011_0100_0: r = {1'b1, 1'b1, 10'd187};  // tp 0 tm 3 p 4 b 0: on ref, worst 17.9 %, 6.01 ms
+    11'b00_0011_0100_1: r = {1'b1, 1'b0, 10'd189};  // tp 0 tm 3 p 4 b 1: on osc, worst 17.9 %, 8.02 ms
+    11'b00_0011_0101_0: r = {1'b1, 1'b0, 10'd128};  // tp 0 tm 3 p 5 b 0: on osc, worst 25.8 %, 8.18 ms
+    11'b00_0011_0101_1: r = {1'b1, 1'b0, 10'd83};  // tp 0 tm 3 p 5 b 1: on osc, worst 18.3 %, 7.20 ms
+    11'b00_0011_0110_0: r = {1'b1, 1'b0, 10'd56};  // tp 0 tm 3 p 6 b 0: on osc, worst 24.5 %, 7.41 ms
+    11'b00_0011_0110_1: r = {1'b1, 1'b0, 10'd41};  // tp 0 tm 3 p 6 b 1: on osc, worst 4.4 %, 5.90 ms
+    11'b00_0100_0010_0: r = {1'b1, 1'b1, 10'd64};  // tp 0 tm 4 p 2 b 0: on ref, worst 2.3 %, 2.18 ms
+    11'b00_0100_0010_1: r = {1'b1, 1'b1, 10'd72};  // tp 0 tm 4 p 2 b 1: on ref, worst 12.9 %, 2.43 ms
+    11'b00_0100_0011_0: r = {1'b1, 1'b1, 10'd89};  // tp 0 tm 4 p 3 b 0: on ref, worst 20.2 %, 2.96 ms
+    11'b00_0100_0011_1: r = {1'b1, 1'b1, 10'd113};  // tp 0 tm 4 p 3 b 1: on ref, worst 15.1 %, 3.71 ms
+    11'b00_0100_0100_0: r = {1'b1, 1'b1, 10'd148};  // tp 0 tm 4 p 4 b 0: on ref, worst 19.2 %, 4.80 ms
+    11'b00_0100_0100_1: r = {1'b1, 1'b1, 10'd192};  // tp 0 tm 4 p 4 b 1: on ref, worst 14.0 %, 6.16 ms
+    11'b00_0100_0101_0: r = {1'b1, 1'b0, 10'd176};  // tp 0 tm 4 p 5 b 0: on osc, worst 25.6 %, 8.41 ms
+    11'b00_0100_0101_1: r = {1'b1, 1'b0, 10'd115};  // tp 0 tm 4 p 5 b 1: on osc, worst 19.2 %, 7.41 ms
+    11'b00_0100_0110_0: r = {1'b1, 1'b0, 10'd77};  // tp 0 tm 4 p 6 b 0: on osc, worst 25.8 %, 7.54 ms
+    11'b00_0100_0110_1: r = {1'b1, 1'b0, 10'd51};  // tp 0 tm 4 p 6 b 1: on osc, worst 17.3 %, 6.78 ms
+    11'b00_0100_0111_0: r = {1'b1, 1'b0, 10'd42};  // tp 0 tm 4 p 7 b 0: on osc, worst 2.4 %, 5.84 ms
     11'b00_0101_0010_1: r = {1'b1, 1'b1, 10'd55};  // tp 0 tm 5 p 2 b 1: on ref, worst 7.7 %, 1.91 ms
-    11'b00_0101_0011_0: r = {1'b1, 1'b1, 10'd64};  // tp 0 tm 5 p 3 b 0: on ref, worst 20.3 %, 2.19 ms
+    11'b00_0101_0011_0: r = {1'b1, 1'b1, 10'd64};  // tp 0 tm 5 p 3 b 0: on ref, worst 20.5 %, 2.19 ms
     11'b00_0101_0011_1: r = {1'b1, 1'b1, 10'd81};  // tp 0 tm 5 p 3 b 1: on ref, worst 16.1 %, 2.72 ms
-    11'b00_0101_0100_0: r = {1'b1, 1'b1, 10'd104};  // tp 0 tm 5 p 4 b 0: on ref, worst 19.8 %, 3.43 ms
+    11'b00_0101_0100_0: r = {1'b1, 1'b1, 10'd105};  // tp 0 tm 5 p 4 b 0: on ref, worst 19.9 %, 3.46 ms
     11'b00_0101_0100_1: r = {1'b1, 1'b1, 10'd135};  // tp 0 tm 5 p 4 b 1: on ref, worst 14.9 %, 4.39 ms
     11'b00_0101_0101_0: r = {1'b1, 1'b1, 10'd178};  // tp 0 tm 5 p 5 b 0: on ref, worst 19.1 %, 5.74 ms
     11'b00_0101_0101_1: r = {1'b1, 1'b0, 10'd179};  // tp 0 tm 5 p 5 b 1: on osc, worst 19.2 %, 7.62 ms
     11'b00_0101_0110_0: r = {1'b1, 1'b0, 10'd121};  // tp 0 tm 5 p 6 b 0: on osc, worst 25.9 %, 7.78 ms
     11'b00_0101_0110_1: r = {1'b1, 1'b0, 10'd79};  // tp 0 tm 5 p 6 b 1: on osc, worst 19.0 %, 6.89 ms
-    11'b00_0101_0111_0: r = {1'b1, 1'b0, 10'd57};  // tp 0 tm 5 p 7 b 0: on osc, worst 16.7 %, 6.66 ms
+    11'b00_0101_0111_0: r = {1'b1, 1'b0, 10'd57};  // tp 0 tm 5 p 7 b 0: on osc, worst 17.2 %, 6.73 ms
+    11'b00_0101_0111_1: r = {1'b1, 1'b0, 10'd1};  // tp 0 tm 5 p 7 b 1: on osc, reached only within 2 C beyond 0 to 70 C: worst 22.0 %
     11'b00_0110_0010_1: r = {1'b1, 1'b1, 10'd42};  // tp 0 tm 6 p 2 b 1: on ref, worst 5.8 %, 1.51 ms
     11'b00_0110_0011_0: r = {1'b1, 1'b1, 10'd50};  // tp 0 tm 6 p 3 b 0: on ref, worst 20.9 %, 1.76 ms
     11'b00_0110_0011_1: r = {1'b1, 1'b1, 10'd62};  // tp 0 tm 6 p 3 b 1: on ref, worst 16.9 %, 2.13 ms

@@ -249,7 +249,11 @@ module jts_fdc_tb;
         trim_m = 4'(tm);
         #(T_REF * (0.5 + 3.0 * urand()));
         start = 1'b1;
-        wait_busy_or_err(T_REF * 10.0);
+        // BUSY alone: the previous conversion's ERR (an invalid entry) stays up until this
+        // request's receipt, so it tells nothing about this request
+        wait_busy(T_REF * 10.0);
+        check(busy === 1'b1, "trimrun", $sformatf("BUSY did not rise within 10 reference periods of START (%s)",
+                                                  conv_id(tp, tm)));
         start = 1'b0;
         #(T_REF * (2.0 + 5.0 * urand()));
         trim_p = trim_p + 2'd1;          // moved during the conversion: the latched word counts
