@@ -62,9 +62,9 @@ S_STEP_C = 0.5
 SEED = 20261222
 CAL_TIMEOUT_MS = 2000.0
 CONV_TIMEOUT_MS = 50.0
-# vvp processes at once: a fixed count, so the figures do not depend on the machine (each job's
-# counts are its own), and the wall time stays near a quarter of the CPU time
-CONV_PROCS = 4
+# vvp processes at once: a fixed count (each job's counts are its own, so the figures do not depend
+# on it), which halves the wall time without crowding the benches that signoff runs beside it
+CONV_PROCS = 2
 CPU_WALL = [0.0, 0.0]                            # the vvp processes' CPU and wall seconds
 TRIM_JSON = os.path.join(ROOT, "rtl", "jts_fdc_trim.json")
 _CONV = re.compile(r"^conv (\d+) ([01]) ([01]) (\d+) (\d+) (\S+)$")

@@ -14,10 +14,13 @@
 // Timing. OSC is low while EN or HOLD is low (the ring held, the shifter's output forced low).
 // After HOLD rises, the first rising edge comes phase / f later, and then OSC toggles every half
 // period. Each half period is taken from f at that moment (temp_c, vdd and scale may move between
-// conversions), and edge times are kept as real time so that rounding to the time precision does
-// not accumulate. Not modelled: the wake-up's settling (the transistor benches bound it: VREG
-// within 1 % in 0.13 ms, the first period within 1 % of the final one by 0.3 ms, long before the
-// converter takes START 1 ms after EN), noise and mismatch (scale stands in for a die's offset).
+// conversions; the equation is evaluated again only when one of them has moved, which gives the
+// same f: 300 conversions of bench resolution at ff_hot took 14.3 s of vvp with the equation at
+// every edge, 5.9 s so, with the same counts), and edge times are kept as real time so that
+// rounding to the time precision does not accumulate. Not modelled: the wake-up's settling (the
+// transistor benches bound it: VREG within 1 % in 0.13 ms, the first period within 1 % of the
+// final one by 0.3 ms, long before the converter takes START 1 ms after EN), noise and mismatch
+// (scale stands in for a die's offset).
 `timescale 1ns / 1ps
 
 module jts_osc_model (
@@ -62,17 +65,29 @@ module jts_osc_model (
   // ends it at its next wake-up). Automatic: each run keeps its own id, frequency and edge time.
   task automatic ring_run(input int id);
     real f, next_ns;   // the frequency now; the time of the next edge, ns
+    real t_at, v_at, s_at;   // the inputs that f was computed from: it is computed again only
+    int  c_at;               // when one of them has moved
     if (!(phase >= 0.0 && phase < 1.0) || !(scale > 0.0)) begin
       $error("jts_osc_model: phase %f must lie in [0, 1) and scale %f above 0", phase, scale);
       $fatal(1);
     end
-    f       = scale * freq_hz(corner, temp_c, vdd);
+    c_at    = corner;
+    t_at    = temp_c;
+    v_at    = vdd;
+    s_at    = scale;
+    f       = s_at * freq_hz(c_at, t_at, v_at);
     next_ns = $realtime + 1.0e9 * phase / f;
     while (id == run_id) begin
       #(next_ns - $realtime);
       if (id == run_id) begin
         osc     = ~osc;
-        f       = scale * freq_hz(corner, temp_c, vdd);
+        if (corner != c_at || temp_c != t_at || vdd != v_at || scale != s_at) begin
+          c_at = corner;
+          t_at = temp_c;
+          v_at = vdd;
+          s_at = scale;
+          f    = s_at * freq_hz(c_at, t_at, v_at);
+        end
         next_ns = next_ns + 0.5e9 / f;
       end
     end
