@@ -102,8 +102,8 @@ def fmt(x, digits=3):
 
 
 def per_corner(run):
-    """{figure: {corner: value}} and {figure: (unit, view, bench)}."""
-    fig, meta = {}, {}
+    """{figure: {corner: value}}, {figure: (unit, view, bench)} and {figure: significant digits}."""
+    fig, meta, digits = {}, {}, {}
 
     def put(name, unit, view, bench, key, scale=1.0, corners=CORNERS):
         fig[name] = {}
@@ -114,6 +114,8 @@ def per_corner(run):
             v = run.bench(bench, c).get(key)
             fig[name][c] = None if v is None else v * scale
         meta[name] = (unit, view, bench)
+        # the resolution spreads to 4 digits: near the 25 % limit, 3 would round 24.98 to 25
+        digits[name] = 4 if bench == "resolution" and unit == "%" else 3
 
     ex, tr, md, rt = "extracted core", "transistors (extracted core)", "model", "transistors + converter RTL"
     put("oscillator frequency", "kHz", ex, "freq", "freq_hz", 1e-3)
@@ -147,7 +149,7 @@ def per_corner(run):
     for where, v in run.rows.get("powered_down_current", []):
         fig["powered-down analog current"][where.split()[0]] = v
     meta["powered-down analog current"] = ("nA", tr, "idle")
-    return fig, meta
+    return fig, meta, digits
 
 
 def inaccuracy(run):
@@ -266,17 +268,18 @@ def table(rows, head):
     return out
 
 
-def corner_table(run, bench, keys, head, more=None):
-    """A table of one bench's figures, a row a corner: its keys, then more(figures)'s columns."""
+def corner_table(run, bench, keys, head, more=None, digits=3):
+    """A table of one bench's figures, a row a corner: its keys (to `digits` significant digits),
+    then more(figures)'s columns."""
     rows = []
     for c in CORNERS:
         r = run.bench(bench, c)
-        rows.append((c, *(fmt(r.get(k)) for k in keys), *(more(r) if more else ())))
+        rows.append((c, *(fmt(r.get(k), digits) for k in keys), *(more(r) if more else ())))
     return table(rows, ["corner"] + list(head))
 
 
 def write(run, stamp):
-    fig, meta = per_corner(run)
+    fig, meta, digits = per_corner(run)
     inacc = inaccuracy(run)
     plots(run, inacc)
     rule = json.load(open(os.path.join(ROOT, "rtl", "jts_fdc_trim.json")))
@@ -323,10 +326,11 @@ def write(run, stamp):
         if not vals:
             rows.append((name, "not run", "not run", "not run", unit, view, bench))
             continue
-        rows.append((name, fmt(min(vals)), fmt(by.get("tt")), fmt(max(vals)), unit, view, bench))
+        d = digits.get(name, 3)
+        rows.append((name, fmt(min(vals), d), fmt(by.get("tt"), d), fmt(max(vals), d), unit, view, bench))
     L += table(rows, ["figure", "min", "tt", "max", "unit", "view", "bench"])
     L += ["", "Per corner (blank: the specification defines the figure at another corner only):", ""]
-    L += table([(n, *(fmt(by.get(c)) for c in CORNERS), meta[n][0]) for n, by in fig.items()],
+    L += table([(n, *(fmt(by.get(c), digits.get(n, 3)) for c in CORNERS), meta[n][0]) for n, by in fig.items()],
                ["figure", *CORNERS, "unit"])
     L += ["", "## Inaccuracy after two-point trim", "",
           "Each mismatch sample (30 a corner, fixed seeds, 1.8 V, extracted core) is read through the",
@@ -352,7 +356,8 @@ def write(run, stamp):
           "spread is the largest deviation of r from the target over 0 to 70 C, as a fraction of the",
           "target (100 max |r / 0.1 C - 1|). Each corner's nominal die, from the same run:", ""]
     L += corner_table(run, "resolution", ("res_spread_pct", "res_min_mc", "res_max_mc", "conv_time_max_ms"),
-                      ["resolution spread (%)", "lowest r (mC)", "highest r (mC)", "longest conversion (ms)"])
+                      ["resolution spread (%)", "lowest r (mC)", "highest r (mC)", "longest conversion (ms)"],
+                      digits=4)
     L += ["",
           f"Dies served: the table and trim rule serve every die whose f is {served[0]:.3f} to {served[1]:.3f} times",
           "its class's nominal die's (the corner's model die) at every temperature.",
@@ -365,7 +370,7 @@ def write(run, stamp):
                                           "res_phases_worst_temp_c", "res_phases_worst_mc",
                                           "conv_time_phases_max_ms"),
                       ["spread, one phase a degree (%)", "spread, six phases a degree (%)", "its die (x nominal)",
-                       "its temperature (C)", "its r (mC)", "longest conversion (ms)"])
+                       "its temperature (C)", "its r (mC)", "longest conversion (ms)"], digits=4)
     over = [n for i, n in enumerate(rule["classes"]) if rule["served_worst_pct"][i] > 25.0]
     L += ["",
           "A conversion starts at any phase. The generator's own reckoning over every start phase (K either",

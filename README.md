@@ -143,11 +143,11 @@ um2 die. The whole CI run: 1547 s, 100.3 core-minutes.
 
 ### The converter (design review H1-H5) and its table for every served die
 
-From the CI run of e190cd9 (`bash .ci/run` on a clean clone with an empty HOME: pytest 144 passed;
-`signoff run signoff/jalthermosc.toml` SIGNOFF OPEN, 35 of 36 spec items, the open one
+From the CI run of 7969f03 (`bash .ci/run` on a clean clone with an empty HOME: pytest 144 passed;
+`signoff run signoff/jalthermosc.toml` SIGNOFF OPEN, 36 of 37 spec items, the open one
 model_s_error (pending), 4 of 4 faults caught; `signoff/jts_core.toml` SIGNOFF PASS; make test
-2012 s on this 8-core machine, 113.0 core-minutes of benches as `.ci/run` counts them, the flow's
-30.1 core-minutes of its 18.5 minutes among them). View in each line.
+2356 s on this 8-core machine, 142.8 core-minutes of benches as `.ci/run` counts them, the flow's
+44.0 core-minutes of its 27.3 minutes among them). View in each line.
 
 | figure (row) | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
@@ -155,42 +155,48 @@ model_s_error (pending), 4 of 4 faults caught; `signoff/jts_core.toml` SIGNOFF P
 | its counts N_OSC / N_REF, trim P / M (bench macro) | 57 / 182, 1 / 48 | 277 / 71, 1 / 192 | 535 / 75, 4 / 128 | - |
 | firmware's reading of that conversion (bench macro; calibration readings and batch curve from the model) | -0.05 C at 0 C | 26.82 C at 27 C | 70.06 C at 70 C | reported |
 | trim words of the corner's nominal die (TRIM_P / TRIM_M; bench resolution's calibration readings and the trim rule) | 0 / 5 | 0 / 9 | 2 / 8 | - |
-| resolution spread, 100 max \|r / 0.1 C - 1\| over 0 to 70 C (resolution_spread; model + converter RTL) | 21.0 % | 15.4 % | 15.4 % | <= 25 % |
+| resolution spread, 100 max \|r / 0.1 C - 1\| over 0 to 70 C (resolution_spread; model + converter RTL) | 20.98 % | 15.42 % | 15.36 % | <= 25 % |
 | its lowest and highest r (the same conversions) | 79.0 / 115.2 mC | 88.7 / 115.4 mC | 89.7 / 115.4 mC | - |
-| the same, dies scaled by 2^(k/8), k = 0..7 (resolution_spread_scaled) | 24.1 % | 17.9 % | 18.1 % | <= 25 % |
-| the same, dies scaled by 2^(k/32), k = -16..31, 0.71x to 1.96x (resolution_spread_dies) | 24.5 % | 17.9 % | 20.2 % | <= 25 % |
+| the same, dies scaled by 2^(k/8), k = 0..7 (resolution_spread_scaled) | 24.14 % | 17.87 % | 18.15 % | <= 25 % |
+| the same, dies scaled by 2^(k/32), k = -16..31, 0.71x to 1.96x (resolution_spread_dies) | 24.43 % | 17.87 % | 20.22 % | <= 25 % |
+| the same 48 dies at six seeded start phases a degree (resolution_spread_phases) | 24.98 % | 18.22 % | 20.22 % | <= 25 % |
 | longest conversion (conversion_time; model + converter RTL) | 7.47 ms | 5.54 ms | 7.28 ms | <= 10 ms |
-| the same over the 48 dies (conversion_time_dies) | 8.35 ms | 7.25 ms | 8.81 ms | <= 10 ms |
-| the generator's own worst deviation over the served dies, every start phase (rtl/jts_fdc_trim.json; model, ideal counts) | 26.1 % | 20.1 % | 22.1 % | reported |
+| the same over the 48 dies (conversion_time_dies), in brackets at six phases a degree | 8.35 ms (8.41 ms) | 7.25 ms (7.28 ms) | 8.81 ms (8.81 ms) | <= 10 ms |
+| the generator's own worst deviation over the served dies, every start phase (rtl/jts_fdc_trim.json; model, ideal counts) | 25.99 % | 20.11 % | 22.11 % | reported |
 | one conversion at the corner's frequency and words (bench flow's simulation, converter RTL) | 5.91 ms | 2.40 ms | 2.52 ms | reported |
-| its dynamic power (bench flow: routed converter, the conversion's activity, Liberty ss_n40C_1v60 / tt_025C_1v80 / ff_100C_1v95) | 0.246 uW | 0.903 uW | 4.42 uW | reported |
-| the converter's energy of that conversion, dynamic and leakage | 1.46 nJ | 2.18 nJ | 45.1 nJ (leakage at 100 C) | reported |
+| its dynamic power (bench flow: routed converter, the conversion's activity, Liberty ss_n40C_1v60 / tt_025C_1v80 / ff_100C_1v95) | 0.235 uW | 0.879 uW | 4.41 uW | reported |
+| the converter's energy of that conversion, dynamic and leakage | 1.40 nJ | 2.12 nJ | 43.8 nJ (leakage at 100 C) | reported |
 
 - The table and trim rule serve every die whose f is 0.707 to 2.0 times its class's nominal die's;
-  dies up to 2x beyond convert with a resolution that is not designed. Bench resolution draws one
-  start phase a degree; at ss_cold the generator's worst case over every phase (26.1 %) is over
-  the 25 % limit, so a conversion at a phase the bench does not draw can miss it by about 1 %
-  (doc/notes, the resolution spread over off-nominal dies).
-- Converter RTL (bench fdc, once): 0 failures in 6,640 checks; 114 conversions with OSC stopped or
-  paused past the watchdog's limit while the window ran, 0 of them DONE; 328 DONEs watched by the
+  dies up to 2x beyond convert with a resolution that is not designed.
+- At ss_cold some conversions miss the 25 % resolution row at unfavourable start phases. Bench
+  resolution's six phases a whole degree give 24.98 %, but the same 48 dies converted at every
+  0.25 C, six phases each (80,928 conversions, a one-off run of the bench with that grid, model +
+  converter RTL), give 25.94 %, 13 conversions over 25 % (die 1.114x at 6.25 C, r = 74.1 mC), and
+  the generator's every-phase reckoning gives 25.99 %. Below about 20 C the ss ring runs slower
+  than the reference even at P = 1, and a window closed on the oscillator across a bin 1.5x wide
+  sets a floor near 25.5 % (signoff/pending; doc/notes, the resolution spread at other start
+  phases). tt and ff_hot hold at every phase in the generator's reckoning (20.1 and 22.1 %).
+- Converter RTL (bench fdc, once): 0 failures in 6,666 checks; 114 conversions with OSC stopped or
+  paused past the watchdog's limit while the window ran, 0 of them DONE; 331 DONEs watched by the
   monitor of N against DONE; reset test 0 unknown output bits over 569 samples, 0 failures in 363
   checks; the SoC model (model/jts_top_model.sv) read by firmware's sequence: 0 failures in 64
   checks. Planted faults osc_watchdog_dead and osc_watchdog_64 caught, and header_source_narrow by
   bench resolution.
 - Flow (routed converter, the kit's slow and fast Liberty, 5 % derate): 0 violations, setup slack
-  319.0 ns, hold slack 0.125 ns, 0 unconstrained endpoints, no crossing without its own bound, the
-  largest bus skew 12.9 ns against bounds of a source period; 11,968 um2 of the converter's cells
-  (275 um2 of tap cells beside them) on an 18,191 um2 die (architecture budget 12,000 um2 of cells).
-- Leakage of the routed converter (report_power; the kit has no 70 C Liberty): 5.22 nW at
-  tt_025C_1v80, 1,566 nW at tt_100C_1v80, 13,480 nW at ff_100C_1v95, against the analog part's
+  319.7 ns, hold slack 0.102 ns, 0 unconstrained endpoints, no crossing without its own bound, the
+  largest bus skew 11.6 ns against bounds of a source period; 11,452 um2 of the converter's cells
+  (270 um2 of tap cells beside them) on a 17,536 um2 die (architecture budget 12,000 um2 of cells).
+- Leakage of the routed converter (report_power; the kit has no 70 C Liberty): 5.08 nW at
+  tt_025C_1v80, 1,528 nW at tt_100C_1v80, 12,965 nW at ff_100C_1v95, against the analog part's
   0.10 nA powered down (ff_hot).
-- Energy of one conversion at tt, converter and analog: 2.18 nJ (converter, above) and 0.14 nJ of
+- Energy of one conversion at tt, converter and analog: 2.12 nJ (converter, above) and 0.14 nJ of
   the analog part (its active current of 31.3 nA at 1.8 V, bench active, over the 2.40 ms
   conversion: arithmetic on the two benches' figures, not a simulation of both at once).
 
 The datasheet (`doc/datasheet.md`, made by `make datasheet` from one whole sign-off run) has every
 row's figure per corner with its view and plots; the committed one was written by doc/datasheet.py
-from the run folder of the CI run of e190cd9 above (it says so).
+from the run folder of the CI run of 7969f03 above (it says so).
 
 `make corners` (bench macro at ss, tt, ff x 1.6, 2.0 V x 0, 70 C; extracted core with the
 converter's RTL, run at commit 1b4af5e with the generated look-up table and the trim rule's

@@ -7,7 +7,7 @@ on a native-NMOS current-source header, a ratio-free level shifter, a long-chann
 switch (the analog part, on VDD), and a uniform-resolution frequency-to-digital converter
 (SystemVerilog on sky130_fd_sc_hd). f = P N_OSC / N_REF x 32768 Hz.
 
-Every figure below comes from one run: `signoff run signoff/jalthermosc.toml` by `make test` (`.ci/run` on a clean clone, empty HOME) at commit e190cd9 (working tree clean), verdict OPEN. Its view is named beside it: *extracted core*
+Every figure below comes from one run: `signoff run signoff/jalthermosc.toml` by `make test` (`.ci/run` on a clean clone, empty HOME) at commit 7969f03 (working tree clean), verdict OPEN. Its view is named beside it: *extracted core*
 is the drawn core (header and ring) from its layout, capacitance only, with the level shifter
 and switch from their schematics; *model* is the real-number model (model/jts_osc_model.sv);
 *converter RTL* is rtl/jts_fdc.sv in Icarus. Noise figures are estimates from ngspice .noise.
@@ -53,11 +53,12 @@ Characterised at the ss, tt and ff corners only. At the kit's fs corner the leve
 | active analog current | 31.3 | 31.3 | 31.3 | nA | transistors (extracted core) | active |
 | model frequency error (0, 27, 70 C) | 0.123 | 0.297 | 0.297 | % | model against transistors | model |
 | model S error (0, 27, 70 C) | 0.516 | 1.76 | 1.76 | % | model against transistors | model |
-| resolution spread, 0 to 70 C | 15.4 | 15.4 | 21 | % | model + converter RTL | resolution |
+| resolution spread, 0 to 70 C | 15.36 | 15.42 | 20.98 | % | model + converter RTL | resolution |
 | longest conversion, 0 to 70 C | 5.54 | 5.54 | 7.47 | ms | model + converter RTL | resolution |
-| resolution spread, f scaled by 2^(k/8), k = 0..7 | 17.9 | 17.9 | 24.1 | % | model + converter RTL | resolution |
-| resolution spread, f scaled by 2^(k/32), k = -16..31 | 17.9 | 17.9 | 24.5 | % | model + converter RTL | resolution |
+| resolution spread, f scaled by 2^(k/8), k = 0..7 | 17.87 | 17.87 | 24.14 | % | model + converter RTL | resolution |
+| resolution spread, f scaled by 2^(k/32), k = -16..31 | 17.87 | 17.87 | 24.43 | % | model + converter RTL | resolution |
 | longest conversion, f scaled by 2^(k/32), k = -16..31 | 7.25 | 7.25 | 8.81 | ms | model + converter RTL | resolution |
+| resolution spread, the same dies at six start phases a degree | 18.22 | 18.22 | 24.98 | % | model + converter RTL | resolution |
 | conversion error (one conversion) | 0.109 | 0.11 | 0.462 | counts | transistors + converter RTL | macro |
 | conversion time (BUSY to DONE) | 2.93 | 2.93 | 6.38 | ms | transistors + converter RTL | macro |
 | period jitter (estimate) | 1.13e+03 | 1.58e+03 | 1.59e+03 | ppm | extracted core, .noise | noise |
@@ -79,11 +80,12 @@ Per corner (blank: the specification defines the figure at another corner only):
 | active analog current |  | 31.3 |  | nA |
 | model frequency error (0, 27, 70 C) | 0.123 | 0.297 | 0.13 | % |
 | model S error (0, 27, 70 C) | 0.957 | 1.76 | 0.516 | % |
-| resolution spread, 0 to 70 C | 21 | 15.4 | 15.4 | % |
+| resolution spread, 0 to 70 C | 20.98 | 15.42 | 15.36 | % |
 | longest conversion, 0 to 70 C | 7.47 | 5.54 | 7.28 | ms |
-| resolution spread, f scaled by 2^(k/8), k = 0..7 | 24.1 | 17.9 | 18.1 | % |
-| resolution spread, f scaled by 2^(k/32), k = -16..31 | 24.5 | 17.9 | 20.2 | % |
+| resolution spread, f scaled by 2^(k/8), k = 0..7 | 24.14 | 17.87 | 18.15 | % |
+| resolution spread, f scaled by 2^(k/32), k = -16..31 | 24.43 | 17.87 | 20.22 | % |
 | longest conversion, f scaled by 2^(k/32), k = -16..31 | 8.35 | 7.25 | 8.81 | ms |
+| resolution spread, the same dies at six start phases a degree | 24.98 | 18.22 | 20.22 | % |
 | conversion error (one conversion) | 0.109 | 0.11 | 0.462 | counts |
 | conversion time (BUSY to DONE) | 6.38 | 2.93 | 3.05 | ms |
 | period jitter (estimate) | 1.59e+03 | 1.58e+03 | 1.13e+03 | ppm |
@@ -120,24 +122,31 @@ target (100 max |r / 0.1 C - 1|). Each corner's nominal die, from the same run:
 
 | corner | resolution spread (%) | lowest r (mC) | highest r (mC) | longest conversion (ms) |
 |---|---|---|---|---|
-| ss_cold | 21 | 79 | 115 | 7.47 |
-| tt | 15.4 | 88.7 | 115 | 5.54 |
-| ff_hot | 15.4 | 89.7 | 115 | 7.28 |
+| ss_cold | 20.98 | 79.02 | 115.2 | 7.466 |
+| tt | 15.42 | 88.66 | 115.4 | 5.543 |
+| ff_hot | 15.36 | 89.71 | 115.4 | 7.282 |
 
 Dies served: the table and trim rule serve every die whose f is 0.707 to 2.000 times
 its class's nominal die's (the corner's model die) at every temperature.
 Dies up to 2 times beyond that range take the first or the last group's trim words and
 convert, with a resolution that is not designed (the table's entries for them are filled from the
 class's curve); further out, conversions at some temperatures end in ERR. Bench resolution runs the
-nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each with one fixed-seed
-start phase a degree (the rows above). The generator's own reckoning over every start phase (K
-either way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives
-these worst deviations of r from 0.1 C over the served dies, which a conversion at a phase that
-the bench does not draw can reach:
+nominal die and the dies scaled by 2^(k/32), k = -16..31 (0.707x to 1.957x), each at six fixed-seed
+start phases of the oscillator against the reference a degree (426 conversions a die):
 
-| class | worst deviation over the served dies (%) | longest conversion (ms) |
+| corner | spread, one phase a degree (%) | spread, six phases a degree (%) | its die (x nominal) | its temperature (C) | its r (mC) | longest conversion (ms) |
+|---|---|---|---|---|---|---|
+| ss_cold | 24.43 | 24.98 | 1.354 | 8 | 75.02 | 8.412 |
+| tt | 17.87 | 18.22 | 1.297 | 0 | 81.78 | 7.282 |
+| ff_hot | 20.22 | 20.22 | 0.8229 | 0 | 79.78 | 8.808 |
+
+A conversion starts at any phase. The generator's own reckoning over every start phase (K either
+way, the window's end at either of its handshake's counts, 0.1 C steps, model view) gives these
+worst deviations of r from 0.1 C over the served dies. At ss_cold some conversions miss the 25 % row at unfavourable start phases, by the figure below: the ss ring runs slower than the reference below about 20 C even at P = 1, so the window closes on the oscillator across a bin 1.5x wide in f, where r follows f / S, and the start phase moves K and the window's end by a count (signoff/pending).
+
+| class | worst deviation over the served dies, every start phase (%) | longest conversion (ms) |
 |---|---|---|
-| ss_cold | 26.1 | 8.68 |
+| ss_cold | 26.0 | 8.68 |
 | tt | 20.1 | 7.50 |
 | ff_hot | 22.1 | 9.00 |
 
@@ -154,7 +163,7 @@ Trim words that no group has end every conversion in ERR (no valid entry).
 
 | class | slope (1/C) | rise70 | f70 edges (kHz) | trim words of the groups, slowest first |
 |---|---|---|---|---|
-| ss_cold | 0.042343 | 0.14279 | 153.45, 184.47, 226.62, 290.72 | 0 / 2, 0 / 4, 0 / 5, 0 / 6, 0 / 7 |
+| ss_cold | 0.042343 | 0.14279 | 153.45, 158.52, 182.48, 226.62, 290.72 | 0 / 2, 0 / 3, 0 / 4, 0 / 5, 0 / 6, 0 / 7 |
 | tt | 0.035595 | 0.13686 | 428.40, 592.86, 697.44 | 0 / 8, 0 / 9, 1 / 8, 1 / 9 |
 | ff_hot | 0.028589 | 0.13726 | 845.05, 1261.58 | 2 / 7, 2 / 8, 2 / 9 |
 
@@ -184,9 +193,9 @@ noise turned into period jitter and into the temperature noise of one conversion
 |---|---|---|---|
 | analog active current (tt, 1.8 V, 27 C) | 31.3 | nA | transistors (extracted core) |
 | analog powered-down current (ff, 2.0 V, 70 C) | 0.101 | nA | transistors |
-| converter power | 0.908 | uW | OpenROAD flow (bench flow) |
-| converter area (cells) | 11968 | um2 | OpenROAD flow (bench flow) |
-| converter setup / hold slack, worst of slow and fast | 319 / 0.125 | ns | OpenROAD flow (bench flow) |
+| converter power | 0.884 | uW | OpenROAD flow (bench flow) |
+| converter area (cells) | 11452 | um2 | OpenROAD flow (bench flow) |
+| converter setup / hold slack, worst of slow and fast | 320 / 0.102 | ns | OpenROAD flow (bench flow) |
 | drawn core (header and ring) | 505.8 | um2 | layout/jts_core.py (31.59 x 16.01 um) |
 
 ![the drawn core](jts_core_layout.png)
