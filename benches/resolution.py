@@ -94,14 +94,20 @@ def conversions(work, vvp, jobs, timeout_ms, tag):
         procs.append((subprocess.Popen(["vvp", "-n", vvp, f"+jobs={path}", f"+timeout_ms={timeout_ms:g}"],
                                        cwd=work, stdout=log, stderr=subprocess.STDOUT, text=True), log))
     outs = []
-    for p, log in procs:
-        rc = p.wait()
-        log.seek(0)
-        out = log.read()
-        log.close()
-        if rc != 0:
-            raise MeasurementError(f"vvp ({tag}) exited {rc}: {out.strip()[-800:]}")
-        outs.append(out)
+    try:
+        for p, log in procs:
+            rc = p.wait()
+            log.seek(0)
+            out = log.read()
+            if rc != 0:
+                raise MeasurementError(f"vvp ({tag}) exited {rc}: {out.strip()[-800:]}")
+            outs.append(out)
+    finally:                    # a failed process leaves none of the others running
+        for p, log in procs:
+            if p.poll() is None:
+                p.kill()
+                p.wait()
+            log.close()
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU_WALL[0] += (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
     CPU_WALL[1] += time.monotonic() - t0
